@@ -1,0 +1,4 @@
+* mos_n_w0p42_l0p15: written by netlist/devices.py from design/devices.toml, do not edit
+.subckt mos_n_w0p42_l0p15 d g s b
+XM1 d g s b sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+.ends mos_n_w0p42_l0p15
