@@ -1,0 +1,46 @@
+# goolip
+
+goolip is a Python library of layout primitives for the SKY130 process, drawn with
+klayout.db, and the clock source built from it: a 0.9 V, sub-microampere,
+temperature-compensated three-stage differential ring oscillator with a rail-to-rail
+buffer and a 4-bit phase interpolator, for passive RFID sensor tags.
+
+This release holds the MOS device generator (`goolip.mos`), the rule and layer table
+(`goolip.tech`), eight device test cells and their sign-off. The oscillator, the other
+primitives and the benches are listed, with the part that brings each, in
+`signoff/pending`.
+
+## Commands
+
+From a fresh clone:
+
+| command | does |
+| --- | --- |
+| `make` | writes every schematic and GDS into `build/` and runs `signoff run signoff/osc.toml` |
+| `make test` | runs the Python tests, then `make` |
+| `make schematics` | rewrites the committed schematics in `cells/` from `design/devices.toml` |
+
+`.ci/run` installs what the build uses, runs `make test` and prints the pending list.
+
+## Tools
+
+The project needs these tools of the machine: `signoff` (the sign-off command, which
+runs the kit's KLayout DRC deck, Magic, netgen and ngspice), Magic, netgen, KLayout and
+ngspice, and the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). The Python
+packages are numpy and klayout, and pytest for the tests.
+
+Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. `SIGNOFF OPEN`
+means that everything that failed stands in `signoff/pending`.
+
+## Layout
+
+| folder | contents |
+| --- | --- |
+| `goolip/` | the library: `tech` (layers, rules read from the kit's decks, model bins), `mos`, `netlist`, `table` |
+| `design/` | size tables |
+| `layout/`, `netlist/` | writers of the GDS and of the schematics |
+| `cells/` | schematics, written by `netlist/devices.py` |
+| `signoff/` | the sign-off configuration, the locked specification table and the pending list |
+| `doc/` | engineering notes |
+| `study/` | short simulations behind the design notes |
+| `tests/` | pytest cases, with their inputs in `tests/cases/` |
