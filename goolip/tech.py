@@ -163,10 +163,10 @@ def read_magic_deck(text):
             if body and numbers:
                 keyword = body[0]
                 if keyword == "area":
-                    value = int(numbers[0]) * 1e-6
+                    value = round(int(numbers[0]) * 1e-6, 9)
                 elif keyword in ("width", "spacing", "surround", "overhang",
                                  "extend", "rect_only"):
-                    value = int(numbers[0]) * 1e-3
+                    value = round(int(numbers[0]) * 1e-3, 6)
                 else:
                     value = None
                 if value is not None:

@@ -1,0 +1,215 @@
+Design review
+=============
+
+The oscillator plan in the architecture note was reviewed by reading before
+any of it was built. Three reviewers each hunted one kind of failure (ordinary
+operation, limits and mode changes, budgets) and worked their cases by hand
+from the kit's model parameters. Nothing was simulated. The design review of
+the architecture lists 14 findings, and the architecture note now carries a fix
+for each. The table below gives every finding's failing case, its severity as
+the review grades it, the fix, and the test or run that covers it.
+
+None of the findings is covered by a test yet, because the parts they concern
+are not built. The last column therefore names the part that will bring the
+covering bench or run, and the key of the row that stays open in
+``signoff/pending`` until then. The parts are:
+
+- part 1, the sizing code and the oscillator schematic with its schematic
+  benches (gain bench at the 15 corner and temperature points, headroom
+  operating point, Pelgrom estimate, tran bench)
+- part 3, the oscillator layout and the extracted benches
+- part 4, the interpolator
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 34 8 22 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Load gain window follows the threshold sum
+     - With MP's gate at vss, a gain of 2.5 needs 1 ≤ k ≤ 1.8, a window of
+       about 21 mV in VthN + \|VthP\|. The sum moves about ±0.15 V from ss to
+       ff and 0.3 V from 0 to 120 °C. Centred at tt 27 °C, the gain drops to
+       1/n at ff 120 °C and the ring cannot start.
+     - serious
+     - MP's gate is driven from a replica half-stage, so k becomes a size
+       ratio.
+     - Part 1 gain bench at all 15 points and in Monte Carlo,
+       ``goolip:row:stage_gain``
+   * - 2
+     - Stack does not fit in 0.9 V
+     - The tail node sits at vdd − VgsN − VsdP − VgsD, and with body effect
+       VgsN ≈ VgsD + 0.08 V. The sum needs 0.96 to 1.10 V, so every tail,
+       the buffer's included, is in triode at ss 0 °C.
+     - serious
+     - The sum is closed by hand with kit numbers before sizing, keeping
+       4kT/q on every tail by widening MN and MD, tying MP's bulk to its
+       source or moving MN into an isolated p-well.
+     - Part 1 headroom operating point at ss 0 °C, recorded in
+       ``doc/osc.rst``
+   * - 3
+     - Mirror mismatch breaks the spread row
+     - MM at 0.42/2 µm has σVth = 5.95 mV, a 13 to 20% tail current error at
+       about 70 nA, and MI2 takes another 10% out of MM1's input. The
+       frequency spread comes to 14 to 21% against the 8% row.
+     - serious
+     - Mirror and compensation devices get about 10 µm² of gate, MI2's share
+       stays small, and a Pelgrom estimate of σ(f)/f enters the TLBO penalty.
+     - Part 1 Pelgrom estimate, ``osc:spec:freq_spread``
+   * - 4
+     - Reference node at or above vdd
+     - With MI3 stacked on the diode MM1, nref sits near 0.83 V at tt and
+       0.94 V at ss 0 °C. An ideal source hides this, but a PMOS mirror
+       reference cannot deliver 150 nA there.
+     - serious
+     - Every bench feeds iref through a pfet mirror from its own 0.9 V
+       supply, and the branch is rearranged if the headroom row fails.
+     - ``goolip:row:iref_headroom`` (vdd − v(iref) ≥ 0.15 V at every corner
+       and temperature)
+   * - 5
+     - Kit mc section has no threshold spread
+     - ``sw_vth0_*_mc`` is fixed at 0 and mismatch is off in that section,
+       so only poly and active CD (about 1% of W) vary. The spread row would
+       pass on mismatch alone.
+     - serious
+     - The mc command bench draws ``sw_vth0_*_mc`` per seed with agauss from
+       the kit's statistics sigmas (6 mV nfet_01v8_lvt, 23 mV pfet_01v8_lvt)
+       with mismatch on, and the datasheet lists the varied terms.
+     - mc command bench, ``osc:spec:freq_spread``
+   * - 6
+     - Duty cycle leaves 40 to 60% at sf and fs
+     - Size factors of 4.15 (nfet_01v8) and 4.58 (pfet_01v8) on delvto move
+       the inverter trip point 0.11 to 0.14 V. At 12 mV/ns and a 133 ns
+       period the duty is about 35% at one skew corner and 65% at the other.
+     - serious
+     - Both clock edges come from matched differential crossings (a latch set
+       and reset by two swapped gain stages, or one regenerative stage).
+     - ``osc:spec:duty_cycle`` at all corners, from the part 1 schematic
+       benches
+   * - 7
+     - A stopped ring voids the run
+     - With stage 2's outputs shorted every .meas on clk fails, so the
+       outputs_shorted_freq fault counts as a crash. One dead temperature
+       voids all eight tempco points.
+     - serious
+     - Benches count crossings and print freq_mhz = 0 for a stopped ring,
+       with period measures under may_fail and each tempco frequency printed.
+     - Tran bench zero-crossing rule (part 1),
+       ``goolip:fault:outputs_shorted_freq``
+   * - 8
+     - Symmetric netlist starts from round-off
+     - At the gain floor of 2.5 the envelope grows about 2.07 times a period,
+       so growth from round-off takes about 46 periods. A 10-period settling
+       time measures a growing waveform.
+     - serious
+     - Every transient bench kicks tap0 after the supply ramp and opens its
+       window once the amplitude changes by less than 0.5% a period, and
+       fails the run if it never does.
+     - Tran bench settling rule (part 1), ``goolip:row:stage_gain``
+   * - 9
+     - Frequency budget used the wrong current
+     - A rising tap is charged by its own branch. Eq. 14 with I_T/2 = 35 nA
+       gives 6.5 MHz and the large-signal delay gives 3.2 MHz, under the
+       5 MHz floor.
+     - serious
+     - The budget takes f = I_T/(2N·C_L·V_swing) as the lower bound (I_T of
+       80 to 160 nA) and sets the mirror ratio and supply table from it.
+     - ``goolip:deliverable:sizing`` (part 1), ``osc:spec:freq_tt``
+   * - 10
+     - Tap loads differ by more than the phase budget
+     - The buffer input adds about 0.5 fF of Miller load over a dummy
+       (2.3 to 2.5°). The two edge tracks of a six-track channel see half the
+       coupling of the inner four (0.8 to 1.1 fF over 20 µm, 4 to 5.5°).
+     - serious
+     - All six taps carry copies of the same buffer load, and the router
+       shields tap tracks with a supply and matches neighbours and length.
+     - ``osc:spec:tap_phase``, ``goolip:cell:route``,
+       ``goolip:fault:tap_net_lengthened`` (part 3)
+   * - 11
+     - Sign-off makes about 200 transients
+     - 15 tran, 24 tempco points, 40 mc samples, 80 interp codes, one jitter
+       and about 43 fault runs take 35 to 100 core-minutes at 10 to 30 s
+       each, before DRC and LVS. CI allows 60 minutes on 2 cores.
+     - serious
+     - Extracted tran and tempco runs are timed once the layout exists, each
+       corner's sweeps run in one ngspice process, and tempco and mc use short
+       windows.
+     - ``goolip:doc:ci_times`` (part 3)
+   * - 12
+     - Supply current prints negative
+     - ngspice reports current delivered by a source as negative, and
+       signoff fails a figure that meets a lone max only by being negative.
+     - minor
+     - The bench prints ``-mean(i(vdd))``.
+     - Part 1 tran bench prints the supply current as a positive number,
+       ``osc:spec:supply_current``
+   * - 13
+     - Removing one bias tap may change no net
+     - Magic joins all p+ taps and guard rings into one substrate node, and
+       an n-well with a many-contact ring stays tied, so LVS can still pass.
+     - minor
+     - The patch removes the only tie of a region, and the extracted bulk
+       net is checked to change.
+     - ``goolip:fault:bias_tap_removed`` (part 3)
+   * - 14
+     - Interpolator missing from the budgets
+     - 45 unit cells copying a 0.42/2 mirror device draw 3.2 µA on vbn, and
+       two slice inputs per tap add about 3 fF, about 20% lower frequency
+       than a bench without them.
+     - minor
+     - Units run at about I_T/15, the interpolator gets its own supply
+       figure, and oscillator benches load each tap with two slice inputs.
+     - Part 4, ``goolip:cell:interp``, ``osc:spec:interp_dnl``
+
+Second review of the plan
+-------------------------
+
+A second pass over the plan found two further serious cases. Both were filed
+from reading, and the project then ran the shortest simulation for each, with
+the results kept in the study notes named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 34 8 22 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - Compensation corrects in the wrong direction
+     - With the replica-biased load and k fixed, f ∝ I_T/(C_L·T) in weak
+       inversion. At constant tail current f/f(27 °C) is 1.099 at 0 °C and
+       0.763 at 120 °C (about 2800 ppm/°C), so a flat frequency needs I_T to
+       rise 44% from 0 to 120 °C. The planned MI2 share grows with
+       temperature, so I_T falls instead.
+     - serious
+     - The branch is rearranged so that its diverted share falls with
+       temperature and I_T rises roughly with absolute temperature, with a
+       share of 30% or more at 0 °C budgeted together with its mismatch.
+     - Study in ``doc/studies/compensation_direction.rst``, rule in
+       ``doc/osc.rst``, ``goolip:case:compensation_direction`` until part 1
+       brings the branch, then ``osc:spec:tempco_box``
+   * - 16
+     - clk has no defined load
+     - The 60 nA budget covers about 9 fF on clk, but a 50 fF user net needs
+       0.34 µA on average and about 0.67 µA of drive. Frequency and duty at
+       vdd/2 still pass with a swing of only 0.3 to 0.6 V, because the swing
+       is never measured.
+     - serious
+     - The port table gives a maximum clk load, every transient bench fits
+       it, and project rows hold the clk high and low levels at every corner
+       at 0, 27 and 120 °C.
+     - Study in ``doc/studies/clk_load.rst``, rule in ``doc/osc.rst``,
+       ``goolip:case:clk_load``, ``goolip:row:clk_high`` and
+       ``goolip:row:clk_low`` until part 1 brings the tran bench
