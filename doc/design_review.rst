@@ -142,7 +142,8 @@ Findings
      - Extracted tran and tempco runs are timed once the layout exists, each
        corner's sweeps run in one ngspice process, and tempco and mc use short
        windows.
-     - ``goolip:doc:ci_times`` (part 3)
+     - ``doc/ci_times.rst``, renewed with the first extracted tran and
+       tempco runs (part 3)
    * - 12
      - Supply current prints negative
      - ngspice reports current delivered by a source as negative, and
