@@ -168,14 +168,26 @@ Findings
      - minor
      - Units run at about I_T/15, the interpolator gets its own supply
        figure, and oscillator benches load each tap with two slice inputs.
-     - Part 4, ``goolip:cell:interp``, ``osc:spec:interp_dnl``
+     - Part 4, ``goolip:cell:interp``, ``goolip:stretch:interp_dnl``
 
 Second review of the plan
 -------------------------
 
 A second pass over the plan found two further serious cases. Both were filed
 from reading, and the project then ran the shortest simulation for each, with
-the results kept in the study notes named below.
+the results kept in the study notes named below. Both held.
+
+* Case 15 held, and is larger than filed. At tt with transistor tails on a
+  constant reference, f falls from 1.100 to 0.491 of its 27 °C value between
+  0 and 120 °C (5080 ppm/°C), the tail reference must grow 2.05 times rather
+  than 1.44 times, and the share at 0 °C must be at least 51% rather than 30%
+  (run: ``make -C study/compensation`` at commit cbb5ea4).
+* Case 16 held. A minimum inverter reaches only 0.770 V into 50 fF at ss and
+  0 °C, and a clk that swings from 0.3 to 0.6 V reads 7.50 MHz and 50.0% duty
+  at vdd/2 (run: ``make -C study/clk_load`` at commit 7ae42a6). We set the
+  maximum clk load at 40 fF, which keeps the supply row at ff within reach.
+
+The rules that follow from both are in ``doc/osc.rst``.
 
 .. list-table::
    :header-rows: 1
