@@ -20,7 +20,8 @@ vofsp3 nrefp gp3 0
 xmi3p nrefp gp3 mp 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2
 vmirrorp mp sp 0
 vofspm sp gpm 0
-xmm1p sp gpm 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 m=2
+xmm1p_1 sp gpm 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+xmm1p_2 sp gpm 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4
 
 * REARRANGED BRANCH, SKETCH
 * MI1 and MI2 form one long diode (common gate, 0.42/40) across nref, beside the MI3 and MM1 stack.
@@ -34,7 +35,8 @@ vofsr3 nrefr gr3 0
 xmi3r nrefr gr3 mr 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1
 vmirrorr mr srm 0
 vofsrm srm grm 0
-xmm1r srm grm 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 m=2
+xmm1r_1 srm grm 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+xmm1r_2 srm grm 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4
 
 .control
 set num_threads=1

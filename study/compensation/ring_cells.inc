@@ -10,10 +10,20 @@
 .subckt stage inp inn outp outn tail vbp vdd
 xpairp outn inp tail 0 sky130_fd_pr__nfet_01v8_lvt w={wpair} l={lpair} nf=2
 xpairn outp inn tail 0 sky130_fd_pr__nfet_01v8_lvt w={wpair} l={lpair} nf=2
-xdiodep vdd vdd xp xp sky130_fd_pr__nfet_01v8_lvt w={wdiode} l={ldiode} m=4
-xdioden vdd vdd xn xn sky130_fd_pr__nfet_01v8_lvt w={wdiode} l={ldiode} m=4
-xloadp outp vbp xp xp sky130_fd_pr__pfet_01v8_lvt w={wload} l={lload} m=3
-xloadn outn vbp xn xn sky130_fd_pr__pfet_01v8_lvt w={wload} l={lload} m=3
+xdiodep_1 vdd vdd xp xp sky130_fd_pr__nfet_01v8_lvt w={wdiode} l={ldiode}
+xdiodep_2 vdd vdd xp xp sky130_fd_pr__nfet_01v8_lvt w={wdiode} l={ldiode}
+xdiodep_3 vdd vdd xp xp sky130_fd_pr__nfet_01v8_lvt w={wdiode} l={ldiode}
+xdiodep_4 vdd vdd xp xp sky130_fd_pr__nfet_01v8_lvt w={wdiode} l={ldiode}
+xdioden_1 vdd vdd xn xn sky130_fd_pr__nfet_01v8_lvt w={wdiode} l={ldiode}
+xdioden_2 vdd vdd xn xn sky130_fd_pr__nfet_01v8_lvt w={wdiode} l={ldiode}
+xdioden_3 vdd vdd xn xn sky130_fd_pr__nfet_01v8_lvt w={wdiode} l={ldiode}
+xdioden_4 vdd vdd xn xn sky130_fd_pr__nfet_01v8_lvt w={wdiode} l={ldiode}
+xloadp_1 outp vbp xp xp sky130_fd_pr__pfet_01v8_lvt w={wload} l={lload}
+xloadp_2 outp vbp xp xp sky130_fd_pr__pfet_01v8_lvt w={wload} l={lload}
+xloadp_3 outp vbp xp xp sky130_fd_pr__pfet_01v8_lvt w={wload} l={lload}
+xloadn_1 outn vbp xn xn sky130_fd_pr__pfet_01v8_lvt w={wload} l={lload}
+xloadn_2 outn vbp xn xn sky130_fd_pr__pfet_01v8_lvt w={wload} l={lload}
+xloadn_3 outn vbp xn xn sky130_fd_pr__pfet_01v8_lvt w={wload} l={lload}
 cloadp outp 0 {cload}
 cloadn outn 0 {cload}
 .ends
@@ -29,14 +39,19 @@ x3 o2p o2n o3p o3n tail3 vbp vdd stage
 * Half the MN units and a third of the MP units at a quarter of I_T. In weak inversion the stack obeys
 * I_cap x I = const, so MP's capacity at the balanced branch current I_T/2 is 3 x 2 x (1/2)^2 = 1.5 times it.
 .subckt replica vbp vdd
-xdiode vdd vdd x x sky130_fd_pr__nfet_01v8_lvt w={wdiode} l={ldiode} m=2
-xload vbp vbp x x sky130_fd_pr__pfet_01v8_lvt w={wload} l={lload} m=1
+xdiode_1 vdd vdd x x sky130_fd_pr__nfet_01v8_lvt w={wdiode} l={ldiode}
+xdiode_2 vdd vdd x x sky130_fd_pr__nfet_01v8_lvt w={wdiode} l={ldiode}
+xload vbp vbp x x sky130_fd_pr__pfet_01v8_lvt w={wload} l={lload}
 .ends
 
 * TAIL MIRROR
 .subckt mirror vbn tail1 tail2 tail3
-xinput vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w={wmirror} l={lmirror} m=2
-xtail1 tail1 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w={wmirror} l={lmirror} m=2
-xtail2 tail2 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w={wmirror} l={lmirror} m=2
-xtail3 tail3 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w={wmirror} l={lmirror} m=2
+xinput_1 vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w={wmirror} l={lmirror}
+xinput_2 vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w={wmirror} l={lmirror}
+xtail1_1 tail1 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w={wmirror} l={lmirror}
+xtail1_2 tail1 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w={wmirror} l={lmirror}
+xtail2_1 tail2 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w={wmirror} l={lmirror}
+xtail2_2 tail2 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w={wmirror} l={lmirror}
+xtail3_1 tail3 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w={wmirror} l={lmirror}
+xtail3_2 tail3 vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w={wmirror} l={lmirror}
 .ends

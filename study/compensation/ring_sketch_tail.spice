@@ -12,7 +12,8 @@ xmi1r nrefr nrefr sr 0 sky130_fd_pr__nfet_01v8 w=0.42 l=20
 xmi2r sr nrefr 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=20
 xmi3r nrefr nrefr mr 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1
 vmirrorr mr srm 0
-xmm1r srm srm 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 m=2
+xmm1r_1 srm srm 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+xmm1r_2 srm srm 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4
 
 * MIRROR GAIN
 * The ideal copies scale MM1's current so that I_T is 100 nA at 27 C (74.49 nA into MM1 there).
