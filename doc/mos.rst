@@ -130,7 +130,34 @@ metal, and ``netlist/devices.py`` writes its schematic, one kit instance per fin
      - 2, two contact columns
      - ring
      - 18.288
+   * - mos_nlvt_w0p42_l0p15_f3_dummy
+     - nfet_01v8_lvt
+     - 0.42 / 0.15
+     - 3, one dummy at each end
+     - strip
+     - 10.785
+   * - mos_plvt_w5_l1_f4_c2_dummy
+     - pfet_01v8_lvt
+     - 5 / 1
+     - 4, two contact columns, one dummy at each end
+     - ring
+     - 95.456
+   * - mos_p_w0p55_l0p18_f3_single
+     - pfet_01v8
+     - 0.55 / 0.18
+     - 3
+     - single
+     - 5.7204
+   * - mos_n_w7_l20_f2
+     - nfet_01v8
+     - 7 / 20
+     - 2
+     - ring
+     - 402.95
 
-All eight pass drc (the kit's KLayout deck and Magic's full rules), lvs and pex in
-``signoff run signoff/osc.toml`` at commit 46d747a with the pending list of the next
-commit. The areas are signoff's ``CELL.area_um2`` figures of that run.
+All twelve pass drc (the kit's KLayout deck and Magic's full rules), lvs and pex in
+``signoff run signoff/osc.toml``, run by ``.ci/run`` on a fresh clone at commit
+COMMIT. The areas are signoff's ``CELL.area_um2`` figures of that run. The cell
+``mos_p_w0p55_l0p18_f3_single`` was added after a W of 0.55 um showed that the
+contact rows were fitted before the licon.5c margin was taken off, which left no
+contact at all, and the generator now fits them inside that margin.

@@ -140,7 +140,7 @@ def mos(device, width, length, fingers=1, columns=1, tap="ring", dummies=0,
         regions.append((x, x + region))
         x += region
     diff_right = x
-    diff = box("diff", 0, 0, diff_right, w)
+    box("diff", 0, 0, diff_right, w)
 
     # Dummy regions take the net of the nearest active region, so each dummy
     # has its source and drain shorted and drops out of LVS.
@@ -199,8 +199,7 @@ def mos(device, width, length, fingers=1, columns=1, tap="ring", dummies=0,
 
     # SOURCE AND DRAIN CONTACTS
     along = rule("licon.5c")
-    contact_rows = _row(0, w, contact, contact_space)
-    contact_rows = [y for y in contact_rows if y - 0 >= along and w - (y + contact) >= along]
+    contact_rows = _row(along, w - along, contact, contact_space)
     if not contact_rows:
         raise DeviceError(f"W {width} um leaves no room for a diffusion contact")
     li_bottom = min(contact_rows[0] - li_end, 0)

@@ -77,12 +77,13 @@ def test_garbled_parameter_fails(arguments):
 
 # GEOMETRY AGAINST A COUNT BY HAND
 # W 0.84 fits two contacts of 0.17 at 0.17 spacing with 0.06 to each edge,
-# W 0.42 and W 1 fit one and three. Gate area is fingers x W x L.
+# W 0.42 and W 0.55 fit one, W 1 fits three. Gate area is fingers x W x L.
 HAND = [
     ("nfet_01v8_lvt", 0.84, 0.5, 2, 0, 2, 2, 0.84),
     ("nfet_01v8", 1.0, 0.5, 4, 1, 6, 3, 2.0),
     ("pfet_01v8_lvt", 0.84, 0.35, 1, 0, 1, 2, 0.294),
     ("pfet_01v8", 0.42, 0.15, 1, 0, 1, 1, 0.063),
+    ("pfet_01v8", 0.55, 0.18, 3, 0, 3, 1, 0.297),
 ]
 
 
