@@ -21,6 +21,14 @@ figures here. The second run is held to two cores with ``taskset -c 0,1``, so
      - the same
      - 2
      - 7 s
+   * - 616be45
+     - 51 Python tests, twelve device test cells through drc, lvs and pex, no bench
+     - 8
+     - 6 s
+   * - 616be45
+     - the same
+     - 2
+     - 10 s
 
 Command: ``git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run``,
 with ``taskset -c 0,1`` in front of ``bash`` for the 2-core row.

@@ -157,7 +157,7 @@ metal, and ``netlist/devices.py`` writes its schematic, one kit instance per fin
 
 All twelve pass drc (the kit's KLayout deck and Magic's full rules), lvs and pex in
 ``signoff run signoff/osc.toml``, run by ``.ci/run`` on a fresh clone at commit
-COMMIT. The areas are signoff's ``CELL.area_um2`` figures of that run. The cell
+616be45. The areas are signoff's ``CELL.area_um2`` figures of that run. The cell
 ``mos_p_w0p55_l0p18_f3_single`` was added after a W of 0.55 um showed that the
 contact rows were fitted before the licon.5c margin was taken off, which left no
 contact at all, and the generator now fits them inside that margin.
