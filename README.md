@@ -6,7 +6,7 @@ temperature-compensated three-stage differential ring oscillator with a rail-to-
 buffer and a 4-bit phase interpolator, for passive RFID sensor tags.
 
 This release holds the MOS device generator (`goolip.mos`), the rule and layer table
-(`goolip.tech`), eight device test cells and their sign-off. The oscillator, the other
+(`goolip.tech`), twelve device test cells and their sign-off. The oscillator, the other
 primitives and the benches are listed, with the part that brings each, in
 `signoff/pending`.
 
@@ -28,6 +28,9 @@ The project needs these tools of the machine: `signoff` (the sign-off command, w
 runs the kit's KLayout DRC deck, Magic, netgen and ngspice), Magic, netgen, KLayout and
 ngspice, and the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). The Python
 packages are numpy and klayout, and pytest for the tests.
+
+Every package that the statement of work names is served on this machine's registries,
+so none is replaced by another.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` means signed off. `SIGNOFF OPEN`
 means that everything that failed stands in `signoff/pending`.
