@@ -214,11 +214,7 @@ def mos(device, width, length, fingers=1, columns=1, tap="ring", dummies=0,
     columns_by_net = {"s": [], "d": []}
     li_columns = []
     for index, (left, right) in enumerate(regions):
-        if index == 0:
-            start = left + rule("licon.5")
-        else:
-            start = left + to_gate
-        column_left = start
+        column_left = left + (rule("licon.5") if index == 0 else to_gate)
         for column in range(columns):
             x0 = column_left + column * (contact + contact_space)
             for y in contact_rows:
