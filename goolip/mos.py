@@ -366,7 +366,7 @@ def label(device, names=None):
     pin_layer = layout.layer(*tech.LAYERS["m1_pin"])
     for terminal, shapes in device.terminals.items():
         port = (names or {}).get(terminal, terminal)
-        layer, shape = shapes[0]
+        _, shape = shapes[0]
         cell.shapes(pin_layer).insert(shape)
         centre = shape.center()
         cell.shapes(text_layer).insert(kdb.Text(port, kdb.Trans(centre.x, centre.y)))

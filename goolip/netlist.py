@@ -15,9 +15,8 @@ def device(row, generator):
         f".subckt {row['name']} {' '.join(PORTS)}",
     ]
     for finger in range(row["fingers"]):
-        # fingers alternate, so odd fingers see the drain on their left
-        left, right = ("s", "d") if finger % 2 == 0 else ("d", "s")
-        drain, source = right, left
+        # fingers alternate, so odd fingers have source and drain swapped
+        drain, source = ("d", "s") if finger % 2 == 0 else ("s", "d")
         lines.append(f"XM{finger + 1} {drain} g {source} b {model} "
                      f"W={row['width']:g} L={row['length']:g}")
     lines.append(f".ends {row['name']}")

@@ -164,8 +164,7 @@ def read_magic_deck(text):
                 keyword = body[0]
                 if keyword == "area":
                     value = round(int(numbers[0]) * 1e-6, 9)
-                elif keyword in ("width", "spacing", "surround", "overhang",
-                                 "extend", "rect_only"):
+                elif keyword in ("width", "spacing", "surround", "overhang", "extend"):
                     value = round(int(numbers[0]) * 1e-3, 6)
                 else:
                     value = None

@@ -87,15 +87,19 @@ def test_garbled_deck_fails(tmp_path):
         tech.load("sky130A", pdk_root=str(tmp_path))
 
 
-def test_two_values_for_a_used_rule_fail(tmp_path):
+@pytest.mark.parametrize("deck", ["sky130A_mr.drc", "sky130A.lydrc"])
+def test_two_values_for_a_used_rule_fail(tmp_path, deck):
     root = tmp_path / "sky130A/libs.tech"
     real = tech.deck_paths()
     (root / "klayout/drc").mkdir(parents=True)
     (root / "magic").mkdir(parents=True)
-    mr = real["klayout_mr"].read_text()
-    mr += '\nx.output("poly.2", "poly.2 : min. poly spacing : 0.22um")\n'
-    (root / "klayout/drc/sky130A_mr.drc").write_text(mr)
-    (root / "klayout/drc/sky130A.lydrc").write_text(real["klayout_full"].read_text())
+    texts = {
+        "sky130A_mr.drc": real["klayout_mr"].read_text(),
+        "sky130A.lydrc": real["klayout_full"].read_text(),
+    }
+    texts[deck] += '\nx.output("poly.2", "poly.2 : min. poly spacing : 0.22um")\n'
+    for name, text in texts.items():
+        (root / "klayout/drc" / name).write_text(text)
     (root / "magic/sky130A.tech").write_text(real["magic"].read_text(errors="replace"))
     with pytest.raises(tech.TechError, match="poly.2"):
         tech.load("sky130A", pdk_root=str(tmp_path))
