@@ -21,3 +21,67 @@ def device(row, generator):
                      f"W={row['width']:g} L={row['length']:g}")
     lines.append(f".ends {row['name']}")
     return "\n".join(lines) + "\n"
+
+
+# RING CORE
+RING_PORTS = ("vdd", "vss", "iref", "tap0", "tap1", "tap2", "tap3", "tap4", "tap5", "vbn")
+STAGES = (
+    # inputs (positive, negative), outputs (positive, negative)
+    (("tap5", "tap2"), ("tap0", "tap3")),
+    (("tap0", "tap3"), ("tap1", "tap4")),
+    (("tap1", "tap4"), ("tap2", "tap5")),
+)
+INNER_NODES = {"vbp", "xr"} | {f"tail{n}" for n in (1, 2, 3)} | {
+    f"x{n}{side}" for n in (1, 2, 3) for side in "pn"}
+
+
+def _instances(name, row, drain, gate, source, bulk):
+    """`count` parallel strings of `series` devices each; a string's inner nodes are name_k_j."""
+    tech.check_bin(row["device"], row["length"], row["width"])
+    model = f"sky130_fd_pr__{row['device']}"
+    series = row.get("series", 1)
+    lines = []
+    for string in range(1, row["count"] + 1):
+        nodes = [drain] + [f"{name.lower()}_{string}_{step}" for step in range(1, series)] + [source]
+        for step in range(series):
+            label = f"X{name}_{string}" if series == 1 else f"X{name}_{string}_{step + 1}"
+            lines.append(f"{label} {nodes[step]} {gate} {nodes[step + 1]} {bulk} {model} "
+                         f"W={row['width']:g} L={row['length']:g}")
+    return lines
+
+
+def _bulk(row, default_n="vss", default_p="vdd"):
+    return default_p if row["device"].startswith("pfet") else default_n
+
+
+def ring(sizes, generator, source="design/osc_sizes.toml"):
+    """Ring core subcircuit: three stages, the replica, the mirror and the branch."""
+    lines = [f"* ring: written by {generator} from {source}, do not edit",
+             f".subckt ring {' '.join(RING_PORTS)}"]
+
+    for number, ((in_p, in_n), (out_p, out_n)) in enumerate(STAGES, start=1):
+        tail = f"tail{number}"
+        lines.append(f"* STAGE {number}")
+        lines += _instances(f"MD{number}P", sizes["pair"], out_n, in_p, tail, "vss")
+        lines += _instances(f"MD{number}N", sizes["pair"], out_p, in_n, tail, "vss")
+        for side, out in (("P", out_p), ("N", out_n)):
+            node = f"x{number}{side.lower()}"
+            lines += _instances(f"MN{number}{side}", sizes["diode"], "vdd", "vdd", node, node)
+            lines += _instances(f"MP{number}{side}", sizes["load"], out, "vbp", node, node)
+        lines += _instances(f"MT{number}", sizes["mirror_tail"], tail, "vbn", "vss", "vss")
+
+    lines.append("* REPLICA")
+    lines += _instances("MNR", sizes["replica_diode"], "vdd", "vdd", "xr", "xr")
+    lines += _instances("MPR", sizes["replica_load"], "vbp", "vbp", "xr", "xr")
+    lines += _instances("MSR", sizes["replica_sink"], "vbp", "vbn", "vss", "vss")
+
+    lines.append("* MIRROR AND BRANCH")
+    lines += _instances("MM1", sizes["mirror_input"], "vbn", "vbn", "vss", "vss")
+    for name, row in sizes["branch"].items():
+        nodes = [row[key] for key in ("drain", "gate", "source")]
+        clash = set(nodes) & INNER_NODES
+        if clash:
+            raise ValueError(f"branch {name} uses inner nodes {sorted(clash)}")
+        lines += _instances(name.upper(), row, *nodes, _bulk(row))
+    lines.append(".ends ring")
+    return "\n".join(lines) + "\n"

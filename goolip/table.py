@@ -32,3 +32,48 @@ def devices(path):
     if len(set(names)) != len(names):
         raise TableError(f"{path}: a cell name is used twice")
     return table
+
+
+# OSCILLATOR SIZE TABLE
+ROLES = ("pair", "diode", "load", "replica_diode", "replica_load", "replica_sink",
+         "mirror_input", "mirror_tail")
+DEVICE_KEYS = {"device", "width", "length", "count"}
+BRANCH_KEYS = DEVICE_KEYS | {"drain", "gate", "source"}
+OPTIONAL_KEYS = {"series"}
+
+
+def _device_row(path, name, row, keys):
+    if not isinstance(row, dict):
+        raise TableError(f"{path}: {name} is not a table")
+    unknown, missing = set(row) - keys - OPTIONAL_KEYS, keys - set(row)
+    if unknown or missing:
+        raise TableError(f"{path}: {name} has unknown keys {sorted(unknown)} "
+                         f"or lacks {sorted(missing)}")
+    for key in ("width", "length"):
+        if not isinstance(row[key], (int, float)) or row[key] <= 0:
+            raise TableError(f"{path}: {name}.{key} is {row[key]!r}")
+    for key in ("count", "series"):
+        value = row.get(key, 1)
+        if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+            raise TableError(f"{path}: {name}.{key} is {value!r}")
+    return {"series": 1, **row}
+
+
+def osc_sizes(path=None, text=None):
+    """The oscillator's size table, from a file or from its text."""
+    label = str(path) if path is not None else "size table"
+    try:
+        data = tomllib.loads(text if text is not None else Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{label}: {error}") from None
+    unknown = set(data) - set(ROLES) - {"branch"}
+    missing = set(ROLES) - set(data)
+    if unknown or missing:
+        raise TableError(f"{label}: unknown roles {sorted(unknown)} or missing {sorted(missing)}")
+    sizes = {role: _device_row(label, role, data[role], DEVICE_KEYS) for role in ROLES}
+    branch = data.get("branch", {})
+    if not isinstance(branch, dict):
+        raise TableError(f"{label}: branch is not a table")
+    sizes["branch"] = {name: _device_row(label, f"branch.{name}", row, BRANCH_KEYS)
+                       for name, row in branch.items()}
+    return sizes

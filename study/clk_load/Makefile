@@ -1,4 +1,7 @@
 OUT := ../../build/study/clk_load
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+KIT := $(PDK_ROOT)/$(PDK)
 
 CORNERS := tt ss ff sf fs
 TEMPS := 0 27 120
@@ -25,6 +28,7 @@ all: $(INVERTER_LOGS) $(OUT)/limited_swing.log
 # CORNER DECKS
 $(OUT)/inverter_load_%.spice: inverter_load.spice | $(OUT)
 	sed -e '/^\.lib /s/ tt$$/ $(corner)/' \
+	    -e 's#^\.lib KIT/#.lib $(KIT)/#' \
 	    -e 's/^\.temp 27$$/.temp $(temp)/' \
 	    -e 's/ freq=7\.5meg / freq=$(freq) /' $< > $@
 

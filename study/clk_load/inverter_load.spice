@@ -1,7 +1,7 @@
 * goolip clk output inverter under load
 
 * MODELS
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib KIT/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 
 * PARAMETERS

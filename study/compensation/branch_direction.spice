@@ -1,7 +1,7 @@
 goolip compensation study: which way the bias branch moves the tail current
 
 * MODELS
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib KIT/libs.tech/combined/sky130.lib.spice tt
 
 * SUPPLY
 vdd vdd 0 0.9

@@ -1,7 +1,7 @@
 goolip compensation study: tail current law that holds the ring frequency flat
 
 * MODELS
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib KIT/libs.tech/combined/sky130.lib.spice tt
 .include ring_cells.inc
 
 * SUPPLY AND LOAD BIAS

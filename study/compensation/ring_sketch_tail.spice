@@ -1,7 +1,7 @@
 goolip compensation study: ring frequency with tails fed from the sketched branch
 
 * MODELS
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib KIT/libs.tech/combined/sky130.lib.spice tt
 .include ring_cells.inc
 
 * SKETCHED BRANCH

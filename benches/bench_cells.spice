@@ -1,0 +1,28 @@
+* Bench-only subcircuits, included in every simulation by signoff/osc.toml ([spice] include)
+
+* REFERENCE MIRROR
+* A pfet_01v8_lvt mirror from its own supply feeds iref, as an on-chip reference would.
+* The 150 nA sink is ideal; it stands for the reference core, which is not part of the block.
+.subckt reference_mirror out supply
+iset gate 0 150n
+xdiode gate gate supply supply sky130_fd_pr__pfet_01v8_lvt w=4 l=8
+xout drain gate supply supply sky130_fd_pr__pfet_01v8_lvt w=4 l=8
+vsense drain out 0
+.ends reference_mirror
+
+* TAP LOAD
+* One buffer-input pair and two interpolator-slice input pairs on a stage's two taps.
+* Drains sit on the bench supply and the tails are ideal, so this load draws nothing from the block.
+.subckt tap_load positive negative supply
+xbuffer_p supply positive buffer_tail 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+xbuffer_p2 supply positive buffer_tail 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+xbuffer_n supply negative buffer_tail 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+xbuffer_n2 supply negative buffer_tail 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+ibuffer buffer_tail 0 20n
+xslice_a_p supply positive slice_a_tail 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+xslice_a_n supply negative slice_a_tail 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+islice_a slice_a_tail 0 50n
+xslice_b_p supply positive slice_b_tail 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+xslice_b_n supply negative slice_b_tail 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+islice_b slice_b_tail 0 50n
+.ends tap_load

@@ -1,0 +1,1 @@
+"""Sizing of the oscillator: hand equations, batch ngspice and the TLBO search."""

@@ -1,0 +1,144 @@
+import math
+
+import numpy as np
+import pytest
+
+from goolip import measure
+
+TEMPS = (0, 27, 60, 90, 120)
+
+
+# BOX COEFFICIENT
+def test_box_by_hand():
+    freqs = {0: 7.00, 27: 7.10, 60: 7.20, 90: 7.15, 120: 7.05}
+    # (7.20 - 7.00) / (7.10 x 120) = 234.74 ppm per degree
+    assert measure.box_coefficient(freqs, TEMPS) == pytest.approx(234.7418, rel=1e-6)
+
+
+@pytest.mark.parametrize("spread, above", [(0.0600005, True), (0.0599995, False)])
+def test_box_just_past_and_inside_600(spread, above):
+    # f(27) = 1 and a 120 degree span, so a spread of 0.072 is exactly 600 ppm per degree
+    freqs = {0: 1.0, 27: 1.0, 60: 1.0, 90: 1.0, 120: 1.0 + spread * 1.2}
+    value = measure.box_coefficient(freqs, TEMPS)
+    assert (value > 600) is above
+    assert value == pytest.approx(600, abs=0.01)
+
+
+def test_box_picks_extremes_in_both_orders():
+    rising = {0: 5.0, 27: 5.5, 60: 5.6, 90: 5.8, 120: 6.0}
+    falling = {0: 6.0, 27: 5.5, 60: 5.6, 90: 5.8, 120: 5.0}
+    assert measure.box_coefficient(rising, TEMPS) == pytest.approx(
+        measure.box_coefficient(falling, TEMPS))
+    assert measure.box_coefficient(rising, TEMPS) == pytest.approx(1e6 * 1.0 / (5.5 * 120))
+
+
+def test_box_missing_temperature_fails():
+    with pytest.raises(measure.MeasureError, match="no frequency at 90"):
+        measure.box_coefficient({0: 1.0, 27: 1.0, 60: 1.0, 120: 1.0}, TEMPS)
+
+
+@pytest.mark.parametrize("garbled", ["7.1", math.nan, -1.0, math.inf, None])
+def test_box_garbled_figure_fails(garbled):
+    freqs = {0: 1.0, 27: 1.0, 60: garbled, 90: 1.0, 120: 1.0}
+    with pytest.raises(measure.MeasureError):
+        measure.box_coefficient(freqs, TEMPS)
+
+
+def test_box_reference_outside_list_fails():
+    with pytest.raises(measure.MeasureError, match="reference"):
+        measure.box_coefficient({0: 1.0, 120: 1.0}, (0, 120))
+
+
+def test_box_stopped_ring():
+    stopped_hot = {0: 1.0, 27: 1.0, 60: 1.0, 90: 1.0, 120: 0.0}
+    assert measure.box_coefficient(stopped_hot, TEMPS) == pytest.approx(1e6 / 120)
+    stopped_nominal = {0: 1.0, 27: 0.0, 60: 1.0, 90: 1.0, 120: 1.0}
+    assert measure.box_coefficient(stopped_nominal, TEMPS) == measure.STOPPED_PPM
+
+
+# SETTLE RULE
+def ring_wave(freq, amplitude, grow=0.0, stop=20e-6, step=1e-9, phase=0.3):
+    time = np.arange(0, stop, step)
+    envelope = amplitude * (1 - np.exp(-time * grow)) if grow else np.full_like(time, amplitude)
+    return time, envelope * np.sin(2 * np.pi * freq * time + phase)
+
+
+def test_settled_frequency_of_a_known_sine():
+    time, wave = ring_wave(6.5e6, 0.5, grow=1e6)
+    window = measure.settled_window(time, wave, 8)
+    assert window.freq == pytest.approx(6.5e6, rel=1e-5)
+    # the envelope changes 0.5% a period once exp(-t/1us) is about 3% of its start
+    assert window.start > 1.5e-6
+
+
+def test_unsettled_ring_fails():
+    time, wave = ring_wave(6.5e6, 0.5, grow=1e4, stop=8e-6)
+    with pytest.raises(measure.MeasureError, match="never settled"):
+        measure.settled_window(time, wave, 8)
+
+
+def test_window_longer_than_the_run_fails():
+    time, wave = ring_wave(1e6, 0.5, stop=8e-6)
+    with pytest.raises(measure.MeasureError, match="never settled"):
+        measure.settled_window(time, wave, 8)
+
+
+def test_stopped_ring_reads_zero():
+    time = np.arange(0, 8e-6, 1e-9)
+    flat = np.full_like(time, 1e-4)
+    assert measure.settled_window(time, flat, 8).freq == 0.0
+    _, small = ring_wave(6.5e6, 0.005, stop=8e-6)
+    assert measure.settled_window(time, small, 8).freq == 0.0
+
+
+def test_crossings_of_a_ramp():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    signal = np.array([-1.0, 1.0, -1.0, 3.0])
+    assert measure.rising_crossings(time, signal) == pytest.approx([0.5, 2.25])
+
+
+# WAVEFORM FILES
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_read_waveform(tmp_path):
+    path = write(tmp_path / "w.txt", " time v(tap0) v(tap3)\n 0 0.1 0.2\n 1e-9 0.2 0.1\n 2e-9 0.3 0.0\n")
+    time, wave = measure.read_waveform(path, ["v(tap0)", "v(tap3)"])
+    assert time.tolist() == [0, 1e-9, 2e-9]
+    assert wave["v(tap3)"].tolist() == [0.2, 0.1, 0.0]
+
+
+@pytest.mark.parametrize("text, message", [
+    (" time v(tap0)\n 0 0.1\n 1 0.2\n", "no column"),
+    (" time v(tap0) v(tap3)\n 0 0.1 0.2\n 1 0.2 x\n", "could not convert"),
+    (" time v(tap0) v(tap3)\n 0 0.1 0.2\n 1 0.2\n", "rows do not match"),
+    (" time v(tap0) v(tap3)\n 0 0.1 0.2\n 0 0.2 0.3\n", "time does not increase"),
+    (" time v(tap0) v(tap3)\n", "no data"),
+])
+def test_garbled_waveform_fails(tmp_path, text, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.read_waveform(write(tmp_path / "w.txt", text), ["v(tap0)", "v(tap3)"])
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="No such file"):
+        measure.read_waveform(tmp_path / "absent.txt", ["v(tap0)"])
+
+
+def test_tempco_from_files(tmp_path):
+    for temp in measure.TEMPCO_TEMPS:
+        freq = 6e6 * (1 + 1e-4 * (temp - 27))
+        time, wave = ring_wave(freq, 0.3, grow=2e6, stop=6e-6)
+        rows = "\n".join(f" {t:.9e} {v / 2:.9e} {-v / 2:.9e}" for t, v in zip(time, wave))
+        write(tmp_path / f"tempco_{temp}.txt", " time v(tap0) v(tap3)\n" + rows + "\n")
+    freqs, ppm = measure.tempco(tmp_path)
+    assert freqs[120] == pytest.approx(6e6 * 1.0093, rel=1e-5)
+    # (f(120) - f(0)) / (f(27) x 120) with f linear in T at 100 ppm per degree
+    assert ppm == pytest.approx(100, rel=1e-3)
+
+
+def test_tempco_missing_temperature_file(tmp_path):
+    with pytest.raises(measure.MeasureError, match="tempco_0.txt"):
+        measure.tempco(tmp_path)

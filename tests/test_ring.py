@@ -1,0 +1,83 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from goolip import netlist, table, tech
+
+CASES = Path(__file__).parent / "cases"
+SAMPLE = (CASES / "osc_sizes_sample.toml").read_text()
+
+
+def ring_text(text=SAMPLE):
+    return netlist.ring(table.osc_sizes(text=text), generator="test")
+
+
+def instances(text, prefix):
+    return [line for line in text.splitlines() if re.match(rf"X{prefix}_\d+ ", line)]
+
+
+def test_ports_and_header():
+    text = ring_text()
+    assert text.splitlines()[0].startswith("* ring: written by test")
+    assert ".subckt ring vdd vss iref tap0 tap1 tap2 tap3 tap4 tap5 vbn" in text
+    assert text.rstrip().endswith(".ends ring")
+
+
+def test_counts_follow_the_table():
+    text = ring_text()
+    sizes = table.osc_sizes(text=SAMPLE)
+    for stage in (1, 2, 3):
+        for side in "PN":
+            assert len(instances(text, f"MD{stage}{side}")) == sizes["pair"]["count"]
+            assert len(instances(text, f"MN{stage}{side}")) == sizes["diode"]["count"]
+            assert len(instances(text, f"MP{stage}{side}")) == sizes["load"]["count"]
+        assert len(instances(text, f"MT{stage}")) == sizes["mirror_tail"]["count"]
+    assert len(instances(text, "MM1")) == sizes["mirror_input"]["count"]
+    assert len(instances(text, "MSR")) == sizes["replica_sink"]["count"]
+
+
+def test_no_multiplier_and_no_ideal_element():
+    for line in ring_text().splitlines():
+        if line.startswith("*") or line.startswith("."):
+            continue
+        assert line[0] == "X"
+        assert not re.search(r"\bm\s*=", line, re.I)
+
+
+def test_stage_one_is_crossed_from_stage_three():
+    text = ring_text()
+    # stage 1's positive input is stage 3's negative output, so the ring inverts once
+    assert instances(text, "MD1P")[0].split()[1:4] == ["tap3", "tap5", "tail1"]
+    assert instances(text, "MD1N")[0].split()[1:4] == ["tap0", "tap2", "tail1"]
+    assert instances(text, "MD2P")[0].split()[1:4] == ["tap4", "tap0", "tail2"]
+
+
+def test_loads_sit_in_their_own_wells():
+    text = ring_text()
+    assert instances(text, "MN1P")[0].split()[1:5] == ["vdd", "vdd", "x1p", "x1p"]
+    assert instances(text, "MP1P")[0].split()[1:5] == ["tap0", "vbp", "x1p", "x1p"]
+
+
+def replace(old, new):
+    assert old in SAMPLE
+    return SAMPLE.replace(old, new, 1)
+
+
+@pytest.mark.parametrize("text, message", [
+    (replace("[replica_sink]", "[replica_sinks]"), "unknown roles"),
+    (replace("count = 16", "count = 0"), "count"),
+    (replace("count = 16", "count = 2.5"), "count"),
+    (replace("width = 0.42", "width = -0.42"), "width"),
+    (replace("length = 0.5", "length = 0.5\nfingers = 2"), "unknown keys"),
+    (replace('drain = "vbn"', 'drain = "vbp"'), "inner nodes"),
+    ("[pair\n", "size table"),
+])
+def test_garbled_table_fails(text, message):
+    with pytest.raises((table.TableError, ValueError), match=message):
+        ring_text(text)
+
+
+def test_size_outside_the_kit_fails():
+    with pytest.raises(tech.TechError, match="no model bin"):
+        ring_text(replace("width = 0.42", "width = 0.3"))

@@ -6,9 +6,10 @@ temperature-compensated three-stage differential ring oscillator with a rail-to-
 buffer and a 4-bit phase interpolator, for passive RFID sensor tags.
 
 This release holds the MOS device generator (`goolip.mos`), the rule and layer table
-(`goolip.tech`), twelve device test cells and their sign-off. The oscillator, the other
-primitives and the benches are listed, with the part that brings each, in
-`signoff/pending`.
+(`goolip.tech`), twelve device test cells and their sign-off, and the oscillator's ring
+core as a schematic (`cells/ring.spice`, written from `design/osc_sizes.toml`) with its
+temperature bench. The buffer, the other primitives, the layouts and the remaining benches
+are listed, with the part that brings each, in `signoff/pending`.
 
 ## Commands
 
@@ -18,7 +19,9 @@ From a fresh clone:
 | --- | --- |
 | `make` | writes every schematic and GDS into `build/` and runs `signoff run signoff/osc.toml` |
 | `make test` | runs the Python tests, then `make` |
-| `make schematics` | rewrites the committed schematics in `cells/` from `design/devices.toml` |
+| `make schematics` | rewrites the committed schematics in `cells/` from `design/devices.toml` and `design/osc_sizes.toml` |
+| `signoff sim signoff/osc.toml tempco --schematic --corner tt` | runs the tempco bench on the ring core's schematic at one corner |
+| `make -C study/compensation_structure` | reruns the compensation structure study (about 10 minutes on 3 cores) |
 
 `.ci/run` installs what the build uses, runs `make test` and prints the pending list.
 
@@ -39,10 +42,11 @@ means that everything that failed stands in `signoff/pending`.
 
 | folder | contents |
 | --- | --- |
-| `goolip/` | the library: `tech` (layers, rules read from the kit's decks, model bins), `mos`, `netlist`, `table` |
+| `goolip/` | the library: `tech` (layers, rules read from the kit's decks, model bins), `mos`, `netlist`, `table`, `measure` (bench figures from waveforms), `sizing.tlbo` (the optimiser) |
 | `design/` | size tables |
 | `layout/`, `netlist/` | writers of the GDS and of the schematics |
-| `cells/` | schematics, written by `netlist/devices.py` |
+| `cells/` | schematics, written by `netlist/devices.py` and `netlist/osc.py` |
+| `benches/` | ngspice benches that signoff runs, and the bench-only subcircuits they share |
 | `signoff/` | the sign-off configuration, the locked specification table and the pending list |
 | `doc/` | engineering notes |
 | `study/` | short simulations behind the design notes |
