@@ -27,9 +27,12 @@ def thermal_voltage(celsius):
     return BOLTZMANN_OVER_Q * (celsius + 273.15)
 
 
+def squares(row):
+    return row["width"] * row["count"] / (row["length"] * row.get("series", 1))
+
+
 def square_ratio(row, reference):
-    return (row["width"] * row["count"] / row["length"]) / (
-        reference["width"] * reference["count"] / reference["length"])
+    return squares(row) / squares(reference)
 
 
 def device_name(instance, row):
@@ -58,7 +61,8 @@ def operating_points(sizes, temps=(0, 27, 120), hold_low=False, corner="tt"):
         lines += [f"option temp={celsius}", "op"]
         for key, (instance, row) in devices.items():
             lines.append(f'echo "{celsius} {key} $&{device_name(instance, row)}[id]"')
-        lines.append(f'echo "{celsius} vbn $&v(vbn)"')
+        for node in ("vbn", "iref", "xdut.vbp", "xdut.x1p", "xdut.tail1", "tap0"):
+            lines.append(f'echo "{celsius} {node} $&v({node})"')
         if hold_low:
             lines.append(f'echo "{celsius} load $&i(vlow)"')
     lines += [".endc", ".end"]
@@ -74,7 +78,8 @@ def operating_points(sizes, temps=(0, 27, 120), hold_low=False, corner="tt"):
         if len(words) == 3 and words[0].lstrip("-").isdigit():
             found.setdefault(int(words[0]), {})[words[1]] = float(words[2])
     for celsius in temps:
-        expected = set(devices) | {"vbn"} | ({"load"} if hold_low else set())
+        expected = set(devices) | {"vbn", "iref", "xdut.vbp", "xdut.x1p", "xdut.tail1", "tap0"} | (
+            {"load"} if hold_low else set())
         if set(found.get(celsius, {})) != expected:
             raise RuntimeError(f"operating point at {celsius} C is missing figures")
     return found
@@ -106,12 +111,13 @@ def slope_factor(sizes, corner="tt"):
     kit = tech.kit_root()
     mirror = sizes["mirror_input"]
     model = f"sky130_fd_pr__{mirror['device']}"
+    # two copies 1 mV apart in one operating point
     lines = ["goolip slope factor", f".lib {kit}/libs.tech/combined/sky130.lib.spice {corner}",
-             "vg g 0 0.35", "vd d 0 0.35",
-             f"x1 d g 0 0 {model} w={mirror['width']} l={mirror['length']}",
-             ".control", "set num_threads=1", "option temp=27", "op", "let low = -i(vd)",
-             "alter vg dc=0.351", "op", "let high = -i(vd)",
-             'echo "slope $&low $&high"', ".endc", ".end"]
+             "vlow glow 0 0.35", "vhigh ghigh 0 0.351", "vdlow dlow 0 0.35", "vdhigh dhigh 0 0.35",
+             f"xlow dlow glow 0 0 {model} w={mirror['width']} l={mirror['length']}",
+             f"xhigh dhigh ghigh 0 0 {model} w={mirror['width']} l={mirror['length']}",
+             ".control", "set num_threads=1", "option temp=27", "op",
+             'echo "slope $&i(vdlow) $&i(vdhigh)"', ".endc", ".end"]
     with tempfile.TemporaryDirectory() as folder:
         deck = Path(folder) / "slope.spice"
         deck.write_text("\n".join(lines) + "\n")
@@ -123,8 +129,22 @@ def slope_factor(sizes, corner="tt"):
     return 1e-3 / (thermal_voltage(27) * math.log(high / low))
 
 
+def balance(sizes):
+    """Currents and node voltages at the balanced operating point, tt 27 C and ss 0 C."""
+    counts = {"mm1": sizes["mirror_input"]["count"], "sink": sizes["replica_sink"]["count"]}
+    counts.update({name: row["count"] for name, row in sizes["branch"].items()})
+    for corner, celsius in (("tt", 27), ("ss", 0)):
+        point = operating_points(sizes, temps=(celsius,), corner=corner)[celsius]
+        for key, value in point.items():
+            if key in counts:
+                print(f"balance_{corner}_{celsius}c_{key}_na = {1e9 * value * counts[key]:.4g}")
+            else:
+                print(f"balance_{corner}_{celsius}c_{key.replace('xdut.', '')}_v = {value:.4g}")
+
+
 def main(argv):
     sizes = table.osc_sizes(argv[1] if len(argv) > 1 else ROOT / "design/osc_sizes.toml")
+    balance(sizes)
     slope = slope_factor(sizes)
     points = operating_points(sizes)
     predicted, offsets = branch_law(sizes, points, slope)
@@ -147,7 +167,8 @@ def main(argv):
     rho_p = square_ratio(sizes["load"], sizes["replica_load"])
     replica = held["sink"] * sizes["replica_sink"]["count"]
     print(f"hand_load_limit_na_27c = {1e9 * math.sqrt(rho_n * rho_p) * replica:.4g}")
-    print(f"ngspice_load_limit_na_27c = {-1e9 * held['load']:.4g}")
+    # i(vlow) is the current that tap0's load pushes through the holding source
+    print(f"ngspice_load_limit_na_27c = {1e9 * held['load']:.4g}")
 
 
 if __name__ == "__main__":

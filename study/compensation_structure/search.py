@@ -17,22 +17,22 @@ from goolip.sizing import tlbo  # noqa: E402
 # VARIABLES
 # name, lower, upper
 VARIABLES = [
-    ("diode_count", 8, 48),
-    ("load_width", 1, 6),
+    ("diode_count", 30, 80),
+    ("load_width", 2, 6),
     ("load_long", 0, 1),
-    ("replica_diode_count", 2, 40),
-    ("replica_load_width", 0.42, 8),
+    ("replica_diode_count", 6, 20),
+    ("replica_load_width", 2, 8),
     ("replica_load_long", 0, 1),
-    ("sink_width", 1, 6),
-    ("tail_width", 2, 8),
-    ("lvt_branch_width", 0.5, 12),
-    ("svt_branch_width", 0, 20),
+    ("sink_width", 2, 6),
+    ("tail_width", 3, 7),
+    ("lvt_branch_width", 3, 9),
+    ("svt_branch_width", 0, 12),
 ]
 LOWER = [row[1] for row in VARIABLES]
 UPPER = [row[2] for row in VARIABLES]
 
 # PENALTIES
-FREQ_RANGE = (6.5, 8.5)  # MHz at tt and 27 C, inside the 5 to 10 MHz row
+FREQ_RANGE = (6.8, 8.5)  # MHz at tt and 27 C, inside the 5 to 10 MHz row
 SUPPLY_MAX = 600  # nA at ff and 27 C, leaving the rest of the 1.2 uA row to the buffer
 VBP_MIN = 95  # mV at ss and 0 C, 4kT/q for the replica sink
 HEADROOM_MIN = 0.2  # V at every point
@@ -58,7 +58,8 @@ def sizes(x):
         "mirror_tail": device("nfet_01v8_lvt", values["tail_width"], 4, 6),
         "branch": {
             "mi1": {**device("nfet_01v8_lvt", 8, 1, 2), "drain": "iref", "gate": "vdd", "source": "vbn"},
-            "mi2": {**device("nfet_01v8_lvt", values["lvt_branch_width"], 0.5),
+            # four strings of four in series: the short-channel threshold of one unit, four times the area
+            "mi2": {**device("nfet_01v8_lvt", values["lvt_branch_width"], 0.5, 4), "series": 4,
                     "drain": "vbn", "gate": "vbn", "source": "vss"},
         },
     }
@@ -120,10 +121,11 @@ def main(argv):
     def progress(used, best):
         print(f"{used} evaluations, best cost {best:.0f}, {time.time() - started:.0f} s", flush=True)
 
-    # learners seeded from earlier runs with 2/0.5 diode units, moved to 4/1 units
-    start = [[30, 3, 1, 6, 4, 0, 4, 5, 6, 4], [30, 3, 1, 6, 4, 0, 3, 4, 6, 4],
-             [24, 3, 1, 6, 4, 0, 3, 4, 6, 4], [18.75, 2.81, 1, 5.62, 3.24, 0, 2.97, 3.75, 6.83, 3.54],
-             [36, 3, 1, 6, 4, 0, 3.5, 4.5, 6, 4]]
+    # learners seeded from the broad run (seed 3) and from the same points with both diodes doubled
+    start = [[41.76, 3.18, 1, 6.93, 5.79, 0, 3.23, 4.12, 5.66, 4.82],
+             [41.38, 3.15, 1, 6.95, 4.84, 0, 3.03, 4.19, 5.72, 4.52],
+             [62, 3.0, 1, 12, 4.0, 0, 3.58, 4.63, 6.0, 4.0], [30.56, 3.0, 1, 6.0, 4.0, 0, 3.58, 4.63, 6.0, 4.0],
+             [80, 3.18, 1, 13.3, 5.79, 0, 3.23, 4.12, 5.66, 4.82]]
     with ThreadPoolExecutor(3) as pool:
         result = tlbo.minimise(evaluate, LOWER, UPPER, population=8, evaluations=budget, seed=seed,
                                executor=pool, start=start, progress=progress)
