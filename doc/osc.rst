@@ -3,16 +3,17 @@ Oscillator
 
 The oscillator is a three-stage differential ring in 0.9 V sky130, biased from the
 150 nA that flows into iref. Each stage is an nfet_01v8_lvt pair on a mirror tail,
-loaded on each side by a diode-connected nfet from vdd to node x and a
+loaded on each side by a diode-connected nfet_01v8_lvt from vdd to node x and a long
 pfet_01v8_lvt from x to the output, with its gate on vbp. A replica half-stage sets
-vbp, so that the load's current capacity is a fixed size ratio k of the branch
-current. The compensation branch between iref and the mirror diode sets how the tail
-current moves with temperature. A buffer takes both clock edges from matched
-differential crossings of stage 3 and drives clk through a latch and an inverter.
+vbp. Two diodes beside the mirror input take a share of iref that grows with
+temperature, so that the mirror current falls as the ring would otherwise speed up. A
+buffer will take both clock edges from matched differential crossings of stage 3.
 
-None of it is built yet. The schematic, the size table and the benches come in
-part 1, the layout in part 3. This note holds the rules that the design must meet
-before it is sized, and grows into the design note as the parts land.
+The ring core is built as a schematic, ``cells/ring.spice``, which ``netlist/osc.py``
+writes from ``design/osc_sizes.toml``. The tempco bench signs it off on the schematic.
+The buffer and the osc cell follow in the next part-1 issue, and the layout in part 3.
+The structure was chosen among three candidates in
+``doc/studies/compensation_structure.rst``.
 
 Ports
 -----
@@ -39,43 +40,330 @@ Ports
        outputs of stages 1 to 3, tap3 to tap5 the negative ones)
    * - clk
      - output
-     - buffered rail-to-rail clock, for a load of at most 40 fF to vss
+     - buffered rail-to-rail clock, for a load of at most 40 fF to vss (osc cell only)
    * - vbn
      - output
      - mirror gate voltage for the interpolator's unit current cells
 
+The ring core (cell ``ring``) has every pin but clk.
+
+Ring core
+---------
+
+.. list-table:: Devices of ``design/osc_sizes.toml`` (W and L of one device)
+   :header-rows: 1
+
+   * - name
+     - device
+     - W/L (µm)
+     - count
+     - connection
+   * - MD
+     - nfet_01v8_lvt
+     - 0.42/0.5
+     - 2 per side
+     - pair, drain at the output, source on the stage tail
+   * - MN
+     - nfet_01v8_lvt
+     - 4/1
+     - 80 per side
+     - drain and gate at vdd, source and isolated p-well at x
+   * - MP
+     - pfet_01v8_lvt
+     - 3.2/4
+     - 4 per side
+     - source and n-well at x, gate at vbp, drain at the output
+   * - MNR
+     - nfet_01v8_lvt
+     - 4/1
+     - 13
+     - replica diode from vdd to xr, p-well at xr
+   * - MPR
+     - pfet_01v8_lvt
+     - 5.8/4
+     - 1
+     - replica load from xr, gate and drain at vbp
+   * - MSR
+     - nfet_01v8_lvt
+     - 3.2/4
+     - 1
+     - replica sink from vbp, gate at vbn
+   * - MM1
+     - nfet_01v8_lvt
+     - 2/4
+     - 8
+     - mirror diode at vbn
+   * - MT
+     - nfet_01v8_lvt
+     - 4.1/4
+     - 6 per stage
+     - stage tail, gate at vbn
+   * - MI1
+     - nfet_01v8_lvt
+     - 8/1
+     - 2
+     - pass device from iref to vbn, gate at vdd
+   * - MI2
+     - nfet_01v8
+     - 4.8/1
+     - 1
+     - diode at vbn
+   * - MI3
+     - nfet_01v8_lvt
+     - 4/0.5
+     - 4 strings of 4 in series
+     - diode at vbn
+
+The ring works at the point where one load can just carry half of the tail. The
+replica fixes the product of MP's capacity and the branch current (see the load law
+below), and MNR, MPR and MSR are sized so that this limit is about 85 nA per side at
+tt and 27 °C, while the tails could sink about 160 nA. At balance each side therefore
+runs at its load's limit, so the gain at the balanced point is high (between 4.8 and 47
+at the 15 corner and temperature points, from an AC probe of stage 1 with its inputs
+held at the balanced level). When a stage switches, the side that turns on pulls its
+output down to the tail, which sits in triode 35 to 60 mV above vss, and the side that
+turns off charges to x at the load's limit. The swing is therefore about 0.6 V, close
+to rail to rail. From 0 to 120 °C it grows 5% at tt and 16% at ss, and at ff it falls
+above 90 °C.
+
+The tails carry the load currents rather than set them, so their headroom rule from
+the design review (4kT/q on every tail at ss and 0 °C) is replaced by two others.
+The replica sink MSR sets the current and must stay saturated, so vbp keeps at least
+4kT/q above vss. The tails must keep a capacity of about twice the load limit at every
+corner, so that the low level stays near vss. When that margin is lost, as in a first
+sizing at ff and 120 °C, the low level rises, the swing collapses and the frequency
+jumps.
+
+MP is 4 µm long because its drain swings over 0.6 V while the replica's MPR sits at
+its own gate voltage, and with L = 2 µm the drain-induced barrier lowering made the
+load current, and the frequency, rise about 10% more over temperature. MPR runs at a
+higher current density than MP so that it stays saturated at ff and 120 °C, where
+the threshold magnitude is lowest. MN is wide to keep vbp up at ss and 0 °C. MI1 only passes iref to the
+mirror node, so that the reference pin and vbn are two nets; it drops under 10 mV at
+ss and 0 °C. MI3 is made of sixteen short devices in four series strings because its
+share of iref, 28% at tt and 27 °C, enters the frequency directly. The strings keep
+the short-channel threshold of one 0.5 µm device with four times its gate area.
+
+.. list-table:: Balanced operating point (run: ``python3 study/compensation_structure/hand_law.py`` at commit 27be995)
+   :header-rows: 1
+
+   * - figure
+     - tt, 27 °C
+     - ss, 0 °C
+   * - I(MM1), all units
+     - 103.8 nA
+     - 112.4 nA
+   * - I(MI3)
+     - 42.1 nA
+     - 33.3 nA
+   * - I(MI2)
+     - 4.0 nA
+     - 3.4 nA
+   * - I(MSR), replica current
+     - 22.1 nA
+     - 22.5 nA
+   * - vbn
+     - 0.352 V
+     - 0.399 V
+   * - iref pin
+     - 0.353 V
+     - 0.411 V
+   * - vbp
+     - 0.296 V
+     - 0.098 V
+   * - x
+     - 0.680 V
+     - 0.623 V
+   * - tail
+     - 0.060 V
+     - 0.035 V
+   * - taps
+     - 0.494 V
+     - 0.518 V
+
+Temperature law
+---------------
+
+At a fixed reference current this ring speeds up with temperature, by 20 to 30% from
+0 to 120 °C (candidate 2 of the study, without the diverting diodes). The swing is
+bounded by the rails and grows only a little, while the charging current grows with
+the sink's and MP's drain-voltage dependence and with the tails' headroom. The
+compensation therefore runs the way the reference paper's Eq. 7 does: the branch
+takes a share of iref that grows with temperature, and the mirror current, the
+replica current and the load limit fall with it.
+
+Load law. With the subthreshold currents of the reference paper's Eqs. 1 and 2, MN's
+source sits at
+
+.. math::
+
+   V_x = V_{DD} - V_{thN} - n V_T \ln\frac{I}{I_{0N}}, \qquad I_{0N} = K_N (W/L)_N V_T^2 ,
+
+and MP, with its gate at vbp, can carry
+:math:`I_{cap} = I_{0P} \exp\big((V_x - V_{bp} - |V_{thP}|)/(n V_T)\big)`. The replica
+sets vbp with the same two devices at the replica current :math:`I_R`, so that
+
+.. math::
+
+   I_{cap} \cdot I = \rho_N \rho_P I_R^2 , \qquad \rho_N = \frac{(W/L)_{MN}}{(W/L)_{MNR}},
+   \quad \rho_P = \frac{(W/L)_{MP}}{(W/L)_{MPR}} .
+
+The thresholds cancel, and the most current one load can give is
+:math:`\sqrt{\rho_N \rho_P}\, I_R`. With :math:`\rho_N = 80/13` and
+:math:`\rho_P = 4 \cdot 3.2/5.8` that is 3.69 times I_R.
+
+Load voltage. The high level of a tap is the x node of a load that carries almost
+nothing, and, in the manner of the reference paper's Eq. 6,
+
+.. math::
+
+   \frac{\partial V_x}{\partial T} = -\frac{\partial V_{thN}}{\partial T}
+     - n \frac{k_B}{q} \ln\frac{I}{I_{0N}} ,
+
+where the logarithm is negative at the small current of the off side. Both terms are
+positive, so the high level rises with temperature. The low level sits on the starved
+tail, near vss, so the swing follows the high level and grows from about 0.60 V to
+0.63 V at tt (0.48 V at ff and 120 °C, where the tail starts to lift the low level).
+The paper's load is hung with MP's gate at ground, and its output voltage is the
+difference of two gate-source voltages, which Eq. 6 trims flat by the size ratio. In
+our load the replica fixes MP's gate instead, so the two thresholds appear as a sum
+in vbp and cancel only in the load law above.
+
+Branch law. MI2 and MI3 are diodes on vbn beside MM1, so each takes the share
+
+.. math::
+
+   \frac{I_{MI}}{I_{MM1}} = \frac{(W/L)_{MI}}{(W/L)_{MM1}}
+     \exp\left(-\frac{\Delta V_{th}}{n V_T}\right),
+
+where :math:`\Delta V_{th}` is the threshold difference to MM1 at equal current
+density (short-channel for MI3, flavour for MI2). The share grows as V_T grows, and
+:math:`I_{MM1} = I_{ref}/(1 + \sum I_{MI}/I_{MM1})` falls. Taking n and both offsets
+from the 27 °C operating point and holding them constant gives:
+
+.. list-table:: Hand laws against ngspice operating points, tt (run: ``python3 study/compensation_structure/hand_law.py`` at commit 27be995)
+   :header-rows: 1
+
+   * - figure
+     - hand
+     - ngspice
+   * - n of an MM1 unit at 0.35 V
+     - 1.457 (from a 1 mV gate step)
+     -
+   * - ΔVth of MI3 (4/0.5) against MM1 (2/4)
+     - 60.1 mV
+     -
+   * - ΔVth of MI2 (nfet_01v8 4.8/1) against MM1
+     - 129.6 mV
+     -
+   * - I(MM1) change, 27 to 0 °C
+     - +5.1%
+     - +5.5%
+   * - I(MM1) change, 27 to 120 °C
+     - −14.0%
+     - −16.9%
+   * - load limit at 27 °C, tap0 held at 0.1 V
+     - 81.3 nA (3.69 × 22.0 nA)
+     - 85.3 nA
+
+The hand law has the right sign and is within a fifth of the simulated change, close
+enough to catch a factor of 2. The offsets are not quite constant (MI3's shrinks by
+about 3 mV from 0 to 120 °C), which is why the hand law falls a little less at the hot
+end than ngspice.
+
+Headroom and start-up
+---------------------
+
+The iref pin sits at vbn plus MI1's drop, 0.35 V at tt and 27 °C and 0.41 V at ss and
+0 °C, so it keeps at least 0.49 V to vdd at every corner and temperature of the
+bench (0.15 V is required). vbp at ss and 0 °C is 98 mV at balance and 100 mV at its
+lowest during oscillation, above 4kT/q (94 mV). The ring started from the bench's kick
+at every one of the 24 tempco points and at the 15 study points.
+
+The bias nodes carry large gate areas (about 410 µm² on vbn and 330 µm² on vbp), fed
+by 150 nA and 22 nA. From a supply ramp at zero they take tens of
+microseconds to settle, so the tempco bench starts from the operating point at full
+supply instead of ramping it. The power-up time is not measured yet.
+
+Tempco bench
+------------
+
+``benches/tempco.spice`` runs the ring core at 0, 20, 27, 40, 60, 80, 100 and 120 °C
+in one ngspice process per corner. iref comes from a pfet_01v8_lvt mirror (4/8) on its
+own 0.9 V supply, and each stage's two taps drive one buffer-input pair and two
+interpolator-slice input pairs (``benches/bench_cells.spice``). A 20 nA, 20 ns kick
+into tap0 at 55 ns starts the ring. The post script (``python3 -m goolip.measure
+tempco``) takes the rising zero crossings of tap0 − tap3, opens an 8-period window at
+the first period whose amplitude differs from the one before by less than 0.5%, and
+fails the run when no such window fits in the 8 µs transient. A ring whose last period
+swings less than 20 mV prints freq_mhz = 0, and then tc_ppm is computed with that
+zero, or set to 10⁶ when the ring stops at 27 °C.
+
+.. list-table:: Tempco bench on the schematic (run: ``signoff sim signoff/osc.toml tempco --schematic`` at commit 27be995), f in MHz
+   :header-rows: 1
+
+   * - corner
+     - 0 °C
+     - 20 °C
+     - 27 °C
+     - 40 °C
+     - 60 °C
+     - 80 °C
+     - 100 °C
+     - 120 °C
+     - tc_ppm
+   * - tt
+     - 7.154
+     - 7.181
+     - 7.205
+     - 7.205
+     - 7.192
+     - 7.160
+     - 7.186
+     - 7.142
+     - 72.7
+   * - ss
+     - 6.611
+     - 6.700
+     - 6.707
+     - 6.675
+     - 6.645
+     - 6.653
+     - 6.599
+     - 6.525
+     - 225.6
+   * - ff
+     - 7.755
+     - 7.815
+     - 7.796
+     - 7.820
+     - 7.968
+     - 7.992
+     - 8.026
+     - 8.035
+     - 298.8
+
+The row allows 600 ppm/°C, and the stretch row's 250 ppm/°C is met at tt and ss but
+not at ff. These are schematic figures. The extracted run comes with the layout in
+part 3, where the tap wiring adds capacitance and will lower every frequency.
+
+Frequency change for a 10 mV rise of one flavour's threshold magnitude at tt and 27 °C is −1.5% for
+nfet_01v8_lvt, +0.3% for nfet_01v8 and −0.6% for pfet_01v8_lvt (run: ``make -C
+study/compensation_structure`` at commit 27be995). Mismatch has not been simulated;
+it comes with the mc bench.
+
 Compensation direction
 ----------------------
 
-With the replica holding k fixed, the stage swing is not a fixed number of kT/q.
-Every k that starts the ring also lets the loads clip, and the swing grows 2.7 times
-from 0 to 120 °C at tt. At a constant tail reference the frequency therefore falls
-from 1.100 to 0.491 of its 27 °C value over that range (5080 ppm/°C), and the
-planned branch, whose diverted share grows with temperature, lowers the mirror input
-by another 10%. The study and its figures are in ``doc/studies/compensation_direction.rst``
-(run: ``make -C study/compensation`` at commit cbb5ea4).
-
-The branch must therefore meet these rules:
-
-* It makes the tail current rise with temperature. At the study sizing the tail
-  reference must grow 2.05 times from 0 to 120 °C, along a curve that steepens at
-  the hot end. A tail current proportional to absolute temperature still leaves
-  2930 ppm/°C.
-* The law is taken from a transient temperature sweep of the schematic with
-  transistor tails, never from f ∝ I_T/(C_L·T) and never with ideal tails, which
-  hide the clipping and reverse the sign of the drift.
-* A branch that subtracts from the fixed iref diverts at least
-  1 - I_T(0 °C)/I_T(120 °C) of it at 0 °C, 51% at the study sizing. The plan's rule
-  that the diverted share stays small is dropped, and the branch's mismatch enters
-  the Pelgrom estimate of the frequency spread as a term of its own.
-* The stack on iref leaves at least 0.15 V to vdd at every corner and temperature.
-  At tt and 0 °C neither the planned stack (-0.024 V) nor the study's sketch
-  (0.066 V) does.
-* The replica current comes from the same mirror as the tails, because k moves with
-  the square of the replica current over the branch current.
-
-Until part 1 sizes a branch that meets the tempco row, the case stands on the
-pending list as ``goolip:case:compensation_direction``.
+The first draft's branch diverted a share that grows with temperature, and the
+compensation-direction study (``doc/studies/compensation_direction.rst``, run
+``make -C study/compensation`` at commit cbb5ea4) showed that this corrects the wrong
+way for a ring at k near 1.5 with L = 2 µm loads, whose frequency falls 5080 ppm/°C at
+a constant reference. That ring works in a different regime from the one above. With
+long loads, a saturated replica and k near 1 at balance the drift changes sign, and
+the growing share is the right direction again. The study's rules on transistor tails
+and on reading the law from transient sweeps still hold, and the tempco bench follows
+them.
 
 clk load and levels
 -------------------

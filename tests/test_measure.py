@@ -3,9 +3,12 @@ import math
 import numpy as np
 import pytest
 
+from pathlib import Path
+
 from goolip import measure
 
 TEMPS = (0, 27, 60, 90, 120)
+CASES = Path(__file__).parent / "cases"
 
 
 # BOX COEFFICIENT
@@ -142,3 +145,20 @@ def test_tempco_from_files(tmp_path):
 def test_tempco_missing_temperature_file(tmp_path):
     with pytest.raises(measure.MeasureError, match="tempco_0.txt"):
         measure.tempco(tmp_path)
+
+
+# BENCH FIGURES AGAINST A HAND CALCULATION
+def test_printed_box_coefficients_by_hand():
+    # lines printed by `signoff sim signoff/osc.toml tempco --schematic` at commit 27be995
+    lines = (CASES / "tempco_printout.txt").read_text().splitlines()
+    assert len(lines) == 3
+    for line in lines:
+        figures = dict(pair.split("=") for pair in line.split(": ", 1)[1].split(", "))
+        freqs = {int(key[len("freq_mhz_"):-1]): float(value)
+                 for key, value in figures.items() if key.startswith("freq_mhz_")}
+        assert sorted(freqs) == list(measure.TEMPCO_TEMPS)
+        # tt by hand: (7.2049 - 7.1420) / (7.2049 x 120) = 72.75 ppm per degree
+        hand = 1e6 * (max(freqs.values()) - min(freqs.values())) / (freqs[27] * 120)
+        assert float(figures["tc_ppm"]) == pytest.approx(hand, rel=2e-3)
+    tt = dict(pair.split("=") for pair in lines[0].split(": ", 1)[1].split(", "))
+    assert float(tt["tc_ppm"]) == pytest.approx(72.75, abs=0.1)
