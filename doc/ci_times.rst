@@ -29,11 +29,24 @@ figures here. The second run is held to two cores with ``taskset -c 0,1``, so
      - the same
      - 2
      - 10 s
+   * - 2e8800f
+     - 106 Python tests, the device cells, the tempco bench at tt, ss and ff on the
+       ring core's schematic, the comp_resized fault
+     - 8
+     - 657 s
+   * - 2e8800f
+     - the same, held to cores 6 and 7 while other simulations used three more cores
+       (spec 646 s, faults 563 s, drc 344 s)
+     - 2
+     - 1213 s
 
 Command: ``git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run``,
 with ``taskset -c 0,1`` in front of ``bash`` for the 2-core row.
 
-The time is spent almost wholly in signoff's drc, lvs and pex of the device cells.
-The first extracted tran and tempco runs of the oscillator are timed as soon as its
-layout exists (part 3), because the plan's 200 transients are the figure that can
-break the 60-minute limit.
+Up to 616be45 the time went almost wholly into signoff's drc, lvs and pex of the
+device cells. From 2e8800f the tempco bench dominates: eight 8 µs transients per
+corner on a ring core of 576 devices take about 4.3 minutes of one core per corner,
+and the comp_resized fault runs the row again at three corners. The 480 MN devices
+make up most of the ring core, so the next part-1 issue, which adds the tran, gain
+and mc benches, starts by drawing MN in fewer, wider units. The first extracted tran
+and tempco runs of the oscillator are timed as soon as its layout exists (part 3).

@@ -9,10 +9,12 @@ the architecture lists 14 findings, and the architecture note now carries a fix
 for each. The table below gives every finding's failing case, its severity as
 the review grades it, the fix, and the test or run that covers it.
 
-None of the findings is covered by a test yet, because the parts they concern
-are not built. The last column therefore names the part that will bring the
+Most findings are not covered by a test yet, because the parts they concern
+are not built. For those the last column names the part that will bring the
 covering bench or run, and the key of the row that stays open in
-``signoff/pending`` until then. The parts are:
+``signoff/pending`` until then. The tempco bench on the ring core's schematic
+now covers findings 7 and 8 for its own runs, and the rows it measures. The
+parts are:
 
 - part 1, the sizing code and the oscillator schematic with its schematic
   benches (gain bench at the 15 corner and temperature points, headroom
@@ -54,7 +56,10 @@ Findings
        4kT/q on every tail by widening MN and MD, tying MP's bulk to its
        source or moving MN into an isolated p-well.
      - Part 1 headroom operating point at ss 0 °C, recorded in
-       ``doc/osc.rst``
+       ``doc/osc.rst``. The ring core now starves its tails on purpose (tail
+       node 35 mV at ss 0 °C, the load sets the current), so the rule moved
+       to vbp ≥ 4kT/q for the replica sink (100 mV) and a tail capacity of
+       about twice the load limit; see the review of the change below
    * - 3
      - Mirror mismatch breaks the spread row
      - MM at 0.42/2 µm has σVth = 5.95 mV, a 13 to 20% tail current error at
@@ -73,7 +78,8 @@ Findings
      - Every bench feeds iref through a pfet mirror from its own 0.9 V
        supply, and the branch is rearranged if the headroom row fails.
      - ``goolip:row:iref_headroom`` (vdd − v(iref) ≥ 0.15 V at every corner
-       and temperature)
+       and temperature). The ring core's pin keeps 0.49 V or more at tt, ss
+       and ff over 0 to 120 °C in ``doc/studies/compensation_structure.rst``
    * - 5
      - Kit mc section has no threshold spread
      - ``sw_vth0_*_mc`` is fixed at 0 and mismatch is off in that section,
@@ -102,7 +108,9 @@ Findings
      - serious
      - Benches count crossings and print freq_mhz = 0 for a stopped ring,
        with period measures under may_fail and each tempco frequency printed.
-     - Tran bench zero-crossing rule (part 1),
+     - Tempco bench: the post script prints freq_mhz = 0 and each
+       temperature's frequency (``goolip.measure``, tests in
+       ``tests/test_measure.py``). Tran bench zero-crossing rule (part 1),
        ``goolip:fault:outputs_shorted_freq``
    * - 8
      - Symmetric netlist starts from round-off
@@ -113,7 +121,10 @@ Findings
      - Every transient bench kicks tap0 after the supply ramp and opens its
        window once the amplitude changes by less than 0.5% a period, and
        fails the run if it never does.
-     - Tran bench settling rule (part 1), ``goolip:row:stage_gain``
+     - Tempco bench settle rule in ``goolip.measure.settled_window``
+       (tests in ``tests/test_measure.py``). The bench starts from the
+       operating point at full supply rather than a ramp (``doc/osc.rst``).
+       Tran bench settling rule (part 1), ``goolip:row:stage_gain``
    * - 9
      - Frequency budget used the wrong current
      - A rising tap is charged by its own branch. Eq. 14 with I_T/2 = 35 nA
@@ -210,9 +221,13 @@ The rules that follow from both are in ``doc/osc.rst``.
      - The branch is rearranged so that its diverted share falls with
        temperature and I_T rises roughly with absolute temperature, with a
        share of 30% or more at 0 °C budgeted together with its mismatch.
-     - Study in ``doc/studies/compensation_direction.rst``, rule in
-       ``doc/osc.rst``, ``goolip:case:compensation_direction`` until part 1
-       brings the branch, then ``osc:spec:tempco_box``
+     - Study in ``doc/studies/compensation_direction.rst``. Closed by the
+       change of structure in ``doc/studies/compensation_structure.rst``:
+       with long loads and k near 1 the ring speeds up at a constant
+       reference, and a share that grows with temperature holds it. The
+       tempco bench on the schematic gives 72.7, 225.6 and 298.8 ppm/°C at
+       tt, ss and ff (item ``tempco_box/schematic``); the extracted run stays
+       on ``osc:spec:tempco_box`` until part 3
    * - 16
      - clk has no defined load
      - The 60 nA budget covers about 9 fF on clk, but a 50 fF user net needs

@@ -4,13 +4,17 @@ FIGURES := $(CANDIDATES:%=$(BUILD)/%.txt)
 DEPENDS := ringbench.py ../../benches/tempco.spice ../../benches/bench_cells.spice ../../goolip/netlist.py ../../goolip/measure.py
 
 # FIGURES
-all: $(FIGURES)
+all: $(FIGURES) $(BUILD)/hand_law.txt $(BUILD)/gain_probe.txt
 	@cat $^
 
 # Each candidate runs tt, ss and ff over five temperatures, then four threshold shifts at tt and 27 C.
 # The figures are written under a temporary name so that a failed run leaves no target behind.
 $(BUILD)/%.txt: candidates/%.toml $(DEPENDS) | $(BUILD)
 	python3 ringbench.py $< nl n pl > $@.partial
+	mv $@.partial $@
+
+$(BUILD)/hand_law.txt $(BUILD)/gain_probe.txt: $(BUILD)/%.txt: %.py ../../design/osc_sizes.toml $(DEPENDS) | $(BUILD)
+	python3 $< > $@.partial
 	mv $@.partial $@
 
 # SEARCH
