@@ -12,17 +12,18 @@ vsense drain out 0
 
 * TAP LOAD
 * One buffer-input pair and two interpolator-slice input pairs on a stage's two taps.
-* Drains sit on the bench supply and the tails are ideal, so this load draws nothing from the block.
-.subckt tap_load positive negative supply
+* Their tails are mirror copies on vbn, as the buffer's and the interpolator's unit cells are, and
+* their drains sit on the bench supply, so the load draws nothing from the block's vdd.
+.subckt tap_load positive negative supply bias
 xbuffer_p supply positive buffer_tail 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 xbuffer_p2 supply positive buffer_tail 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 xbuffer_n supply negative buffer_tail 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 xbuffer_n2 supply negative buffer_tail 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-ibuffer buffer_tail 0 20n
+xbuffer_tail buffer_tail bias 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=4
 xslice_a_p supply positive slice_a_tail 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 xslice_a_n supply negative slice_a_tail 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-islice_a slice_a_tail 0 50n
+xslice_a_tail slice_a_tail bias 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=4
 xslice_b_p supply positive slice_b_tail 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
 xslice_b_n supply negative slice_b_tail 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-islice_b slice_b_tail 0 50n
+xslice_b_tail slice_b_tail bias 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=4
 .ends tap_load

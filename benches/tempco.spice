@@ -10,9 +10,9 @@ vload load 0 0.9
 * RING CORE WITH ITS REFERENCE AND TAP LOADS
 xreference iref reference reference_mirror
 xdut vdd 0 iref tap0 tap1 tap2 tap3 tap4 tap5 vbn ring
-xload1 tap0 tap3 load tap_load
-xload2 tap1 tap4 load tap_load
-xload3 tap2 tap5 load tap_load
+xload1 tap0 tap3 load vbn tap_load
+xload2 tap1 tap4 load vbn tap_load
+xload3 tap2 tap5 load vbn tap_load
 
 * KICK
 ikick 0 tap0 pwl(0 0 50n 0 55n 20n 75n 20n 80n 0)
@@ -27,7 +27,7 @@ set wr_vecnames
 foreach celsius 0 20 27 40 60 80 100 120
   option temp=$celsius
   tran 1n 8u 0 1n
-  wrdata tempco_{$celsius}.txt v(tap0) v(tap3) i(vdd) i(v.xreference.vsense) v(iref)
+  wrdata tempco_{$celsius}.txt v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) i(vdd) i(v.xreference.vsense) v(iref)
   destroy all
 end
 .endc

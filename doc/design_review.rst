@@ -221,13 +221,15 @@ The rules that follow from both are in ``doc/osc.rst``.
      - The branch is rearranged so that its diverted share falls with
        temperature and I_T rises roughly with absolute temperature, with a
        share of 30% or more at 0 °C budgeted together with its mismatch.
-     - Study in ``doc/studies/compensation_direction.rst``. Closed by the
-       change of structure in ``doc/studies/compensation_structure.rst``:
-       with long loads and k near 1 the ring speeds up at a constant
-       reference, and a share that grows with temperature holds it. The
-       tempco bench on the schematic gives 72.7, 225.6 and 298.8 ppm/°C at
-       tt, ss and ff (item ``tempco_box/schematic``); the extracted run stays
-       on ``osc:spec:tempco_box`` until part 3
+     - Study in ``doc/studies/compensation_direction.rst`` and the change of
+       structure in ``doc/studies/compensation_structure.rst``: with long
+       loads and k near 1 the ring speeds up at a constant reference, and a
+       share that grows with temperature holds it. On the first tempco bench
+       this gave 72.7, 225.6 and 298.8 ppm/°C at tt, ss and ff (commit
+       27be995). With the bench's loads and the junction areas of findings 18
+       and 20 it gives 870.1, 438.3 and 687.2, so
+       ``goolip:case:compensation_direction`` stays open with
+       ``tempco_box/schematic``
    * - 16
      - clk has no defined load
      - The 60 nA budget covers about 9 fF on clk, but a 50 fF user net needs
@@ -241,3 +243,125 @@ The rules that follow from both are in ``doc/osc.rst``.
      - Study in ``doc/studies/clk_load.rst``, rule in ``doc/osc.rst``,
        ``goolip:case:clk_load``, ``goolip:row:clk_high`` and
        ``goolip:row:clk_low`` until part 1 brings the tran bench
+
+Review of the compensation structure
+------------------------------------
+
+The change of structure (starved tails, long replica-biased loads, two diodes
+beside the mirror input) changes the architecture, so one reviewer that had no
+part in it got only the statement of work and the design note ``doc/osc.rst`` at
+commit 2e8800f. It rebuilt the ring core from the note's tables and ran its own
+ngspice cases at the limits: headroom at ss and 0 °C, start-up at ff and 120 °C,
+3-sigma offsets in the mirror, the branch and the replica, tap phase, and the
+bench's loads and junction areas. It reported nine findings, each from a run.
+The project then repeated findings 1, 2 and 4 with its own benches; the
+reviewer's other figures were read and not rerun.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 34 8 22 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 17
+     - The two halves of each stage do not lock in antiphase
+     - At tt and 27 °C tap3 lags tap0 by 97° instead of 180°, and the worst
+       tap spacing is 52° from 60° (39.6° at ss 0 °C, 44.7° at ff 27 °C);
+       stage 3's differential output has a duty of 64.5%. The tails run in
+       triode (35 to 60 mV) and can sink about twice one load's limit, so
+       each half is a single-ended three-inverter ring and the common mode
+       is not suppressed.
+     - serious
+     - None yet. The project's lock probe (15 sizings of tail, pair and a
+       cross-coupled latch on its own tail) found none that locks at tt
+       27 °C, ss 0 °C and ff 120 °C together. Tails of 3.6 µm lock at tt
+       and ff (2.9° and 0.1°) but keep 54.6° at ss 0 °C, where the tail
+       node stays at 46 mV; wider pairs cut the ss error to 7.5 to 41° only
+       at 2.1 to 4.3 MHz, or stop the ring at ff 120 °C; the latch brings
+       the error to 10 to 15° at about half the frequency. A stage whose
+       tail limits at every corner needs about 100 mV of tail headroom at
+       ss and 0 °C, which is a change of the stage and will be reviewed
+       before it is sized.
+     - ``goolip:case:antiphase_lock``; lock probe
+       (``make -C study/compensation_structure lock``) and the study's
+       ``phase_error_deg`` figure; ``osc:spec:tap_phase`` with the tran
+       bench
+   * - 18
+     - The bench's tap loads flattered the tempco
+     - The tempco bench biased the buffer and slice input pairs from ideal
+       tail sources. With their tails as mirror devices on vbn, as they will
+       be in use, the reviewer measured 1118 ppm/°C at tt and 1191 at ff.
+     - serious
+     - ``benches/bench_cells.spice``: every tap load's tail is an
+       nfet_01v8_lvt mirror device on vbn. The tempco figures on the
+       schematic are now 870.1, 438.3 and 687.2 ppm/°C at tt, ss and ff.
+     - Tempco bench, ``osc:spec:tempco_box/schematic`` (pending)
+   * - 19
+     - vbp under 4kT/q with a 3-sigma replica offset
+     - At ss and 0 °C a 3-sigma threshold offset of MPR puts vbp at 90.1 mV,
+       under the 94.1 mV that keeps the replica sink saturated.
+     - serious
+     - None yet. MN and MPR are sized again when the stage changes for
+       finding 17; the mc bench measures it.
+     - ``goolip:case:replica_offset``; mc bench (``osc:spec:freq_spread``)
+   * - 20
+     - Drain and source areas missing from the schematic
+     - With junction areas and perimeters from the drawn fingers the
+       reviewer's frequency at tt and 27 °C fell from 7.09 to 4.73 MHz.
+     - serious
+     - ``goolip/netlist.py`` gives every device AD, AS, PD and PS from the
+       device generator's diffusion widths (half an inner region for a
+       device in a group, the outer region for a lone one), with tests in
+       ``tests/test_ring.py``. The bench's frequency at tt and 27 °C is now
+       6.46 MHz.
+     - ``[[rebuilt]]`` of ``cells/ring.spice``; tempco bench
+   * - 21
+     - The tails are not starved at the hot end
+     - At 120 °C the tail node rises to 0.24 to 0.36 V and the tails limit;
+       at ff and 120 °C a stage carries 143.8 nA against the note's
+       158 nA. The note said the tails starve at every point.
+     - minor
+     - The note now says where the tails limit (``doc/osc.rst``).
+     - Study figures ``tail_na`` at 120 °C
+   * - 22
+     - The thresholds do not cancel at the skew corners
+     - At sf and fs the load limit is 76 and 95 nA against 85 nA at tt,
+       because n and p thresholds move apart and the replica law cancels
+       their sum only when they move together.
+     - minor
+     - None needed in this part. The note limits the cancellation claim to
+       tt, ss and ff, and the tran bench runs all five corners.
+     - Tran bench at sf and fs (part 1)
+   * - 23
+     - Start-up from a supply ramp is slow
+     - From a 2 µs supply ramp the first full cycle comes 15.6 µs after the
+       ramp at ss and 0 °C and 2.1 µs at ff and 120 °C, because the bias
+       nodes carry 330 to 410 µm² of gate on 22 to 150 nA.
+     - minor
+     - None needed: the specification sets no start-up time. The note gives
+       both figures; the tran bench starts from a ramp.
+     - Tran bench settle rule (part 1)
+   * - 24
+     - MI1 drops more than the note said
+     - At ss and 0 °C MI1 drops 11.2 mV; the note said under 10 mV.
+     - minor
+     - The note now gives 11.2 mV. The iref pin keeps more than 0.47 V to
+       vdd.
+     - ``goolip:row:iref_headroom`` with the tran bench
+   * - 25
+     - Mismatch of the replica moves the frequency
+     - 3-sigma offsets move f by −11.4% (MSR) and +9.2% (MPR); with the
+       other devices the root sum is 5.1% of f per sigma, most of the
+       8% spread row.
+     - minor
+     - None yet; the replica is resized with finding 17 and the mc bench
+       measures the spread.
+     - mc bench, ``osc:spec:freq_spread``
+
+The reviewer also ran cases that held: the iref pin keeps at least 0.470 V to
+vdd at every corner and temperature, the ring starts from the bench's kick at all
+24 points, and no case latched.

@@ -108,6 +108,43 @@ def settled_window(time, signal, periods, after=0.0, tolerance=SETTLE_TOLERANCE,
                   periods=periods, amplitude=float(amplitudes[first]))
 
 
+# TAP PHASE
+def phase_error(time, taps, start, stop):
+    """Worst deviation from 60 degrees of the spacings between the six taps' rising crossings.
+
+    Each tap crosses its own mid-level (the mean of its maximum and minimum within
+    start to stop). Every period of the window is taken, six spacings to a period, the
+    last one wrapping to the next crossing of the first tap.
+    """
+    if len(taps) != 6:
+        raise MeasureError(f"phase error needs six taps, not {len(taps)}")
+    time = np.asarray(time, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 3:
+        raise MeasureError("the window holds no samples")
+    crossings = []
+    for tap in taps:
+        tap = np.asarray(tap, dtype=float)
+        middle = 0.5 * (tap[inside].max() + tap[inside].min())
+        found = rising_crossings(time[inside], tap[inside], middle)
+        if len(found) < 2:
+            raise MeasureError("a tap does not cross its mid-level twice in the window")
+        crossings.append(found)
+    period = float(np.mean(np.diff(crossings[0])))
+    worst = 0.0
+    for first in crossings[0][:-1]:
+        moments = []
+        for found in crossings:
+            later = found[found >= first - 1e-15]
+            if len(later) == 0:
+                raise MeasureError("a tap stops crossing inside the window")
+            moments.append(later[0])
+        moments = np.sort(np.array(moments))
+        spacings = np.diff(np.append(moments, first + period))
+        worst = max(worst, float(np.max(np.abs(spacings * 360 / period - 60))))
+    return worst
+
+
 # BOX COEFFICIENT
 def box_coefficient(freqs, temps, reference=27):
     """(f_max - f_min) / (f(reference) x temperature span) in ppm per degree.

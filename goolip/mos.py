@@ -74,6 +74,12 @@ def _row(start, stop, size, space):
     return [first + index * pitch for index in range(count)]
 
 
+def outer_region(rule, columns=1):
+    """Length of an outer source or drain region beyond its gate, in nm."""
+    contact_span = columns * rule("licon.1") + (columns - 1) * rule("licon.2")
+    return max(rule("licon.5") + contact_span + rule("licon.11"), rule("poly.7"))
+
+
 def mos(device, width, length, fingers=1, columns=1, tap="ring", dummies=0,
         name=None, layout=None, kit="sky130A"):
     """Draw a MOS device: W per finger and L in um.
@@ -123,7 +129,7 @@ def mos(device, width, length, fingers=1, columns=1, tap="ring", dummies=0,
     contact_space = rule("licon.2")
     contact_span = columns * contact + (columns - 1) * contact_space
     to_gate = rule("licon.11")
-    end_region = max(rule("licon.5") + contact_span + to_gate, rule("poly.7"))
+    end_region = outer_region(rule, columns)
     inner_region = max(2 * to_gate + contact_span, rule("poly.2"))
     total = fingers + 2 * dummies
 

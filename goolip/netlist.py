@@ -1,6 +1,6 @@
 """SPICE writers for the schematics."""
 
-from goolip import tech
+from goolip import mos, tech
 
 PORTS = ("d", "g", "s", "b")
 
@@ -31,8 +31,25 @@ STAGES = (
     (("tap0", "tap3"), ("tap1", "tap4")),
     (("tap1", "tap4"), ("tap2", "tap5")),
 )
-INNER_NODES = {"vbp", "xr"} | {f"tail{n}" for n in (1, 2, 3)} | {
+INNER_NODES = {"vbp", "xr", "sr"} | {f"tail{n}" for n in (1, 2, 3)} | {
     f"x{n}{side}" for n in (1, 2, 3) for side in "pn"}
+
+
+def _junctions(row):
+    """Source and drain junctions of one instance, as goolip.mos would draw its group.
+
+    A group of several parallel devices is drawn as one multi-finger device, so each
+    instance gets half of a shared inner region; a lone device gets two outer regions.
+    """
+    rule = tech.rules().nm
+    width = row["width"]
+    if row["count"] * row.get("series", 1) > 1:
+        inner = max(2 * rule("licon.11") + rule("licon.1"), rule("poly.2")) / 1000
+        area, perimeter = width * inner / 2, width + inner
+    else:
+        outer = mos.outer_region(rule) / 1000
+        area, perimeter = width * outer, 2 * (width + outer)
+    return f"AD={area:.4g} AS={area:.4g} PD={perimeter:.4g} PS={perimeter:.4g}"
 
 
 def _instances(name, row, drain, gate, source, bulk):
@@ -40,13 +57,14 @@ def _instances(name, row, drain, gate, source, bulk):
     tech.check_bin(row["device"], row["length"], row["width"])
     model = f"sky130_fd_pr__{row['device']}"
     series = row.get("series", 1)
+    junctions = _junctions(row)
     lines = []
     for string in range(1, row["count"] + 1):
         nodes = [drain] + [f"{name.lower()}_{string}_{step}" for step in range(1, series)] + [source]
         for step in range(series):
             label = f"X{name}_{string}" if series == 1 else f"X{name}_{string}_{step + 1}"
             lines.append(f"{label} {nodes[step]} {gate} {nodes[step + 1]} {bulk} {model} "
-                         f"W={row['width']:g} L={row['length']:g}")
+                         f"W={row['width']:g} L={row['length']:g} {junctions}")
     return lines
 
 
@@ -73,7 +91,11 @@ def ring(sizes, generator, source="design/osc_sizes.toml"):
     lines.append("* REPLICA")
     lines += _instances("MNR", sizes["replica_diode"], "vdd", "vdd", "xr", "xr")
     lines += _instances("MPR", sizes["replica_load"], "vbp", "vbp", "xr", "xr")
-    lines += _instances("MSR", sizes["replica_sink"], "vbp", "vbn", "vss", "vss")
+    if "replica_cascode" in sizes:
+        lines += _instances("MCR", sizes["replica_cascode"], "vbp", "vbn", "sr", "vss")
+        lines += _instances("MSR", sizes["replica_sink"], "sr", "vbn", "vss", "vss")
+    else:
+        lines += _instances("MSR", sizes["replica_sink"], "vbp", "vbn", "vss", "vss")
 
     lines.append("* MIRROR AND BRANCH")
     lines += _instances("MM1", sizes["mirror_input"], "vbn", "vbn", "vss", "vss")

@@ -37,6 +37,7 @@ def devices(path):
 # OSCILLATOR SIZE TABLE
 ROLES = ("pair", "diode", "load", "replica_diode", "replica_load", "replica_sink",
          "mirror_input", "mirror_tail")
+OPTIONAL_ROLES = ("replica_cascode",)
 DEVICE_KEYS = {"device", "width", "length", "count"}
 BRANCH_KEYS = DEVICE_KEYS | {"drain", "gate", "source"}
 OPTIONAL_KEYS = {"series"}
@@ -66,11 +67,12 @@ def osc_sizes(path=None, text=None):
         data = tomllib.loads(text if text is not None else Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise TableError(f"{label}: {error}") from None
-    unknown = set(data) - set(ROLES) - {"branch"}
+    unknown = set(data) - set(ROLES) - set(OPTIONAL_ROLES) - {"branch"}
     missing = set(ROLES) - set(data)
     if unknown or missing:
         raise TableError(f"{label}: unknown roles {sorted(unknown)} or missing {sorted(missing)}")
-    sizes = {role: _device_row(label, role, data[role], DEVICE_KEYS) for role in ROLES}
+    sizes = {role: _device_row(label, role, data[role], DEVICE_KEYS)
+             for role in ROLES + tuple(role for role in OPTIONAL_ROLES if role in data)}
     branch = data.get("branch", {})
     if not isinstance(branch, dict):
         raise TableError(f"{label}: branch is not a table")

@@ -162,3 +162,52 @@ def test_printed_box_coefficients_by_hand():
         assert float(figures["tc_ppm"]) == pytest.approx(hand, rel=2e-3)
     tt = dict(pair.split("=") for pair in lines[0].split(": ", 1)[1].split(", "))
     assert float(tt["tc_ppm"]) == pytest.approx(72.75, abs=0.1)
+
+
+# TAP PHASE
+def six_taps(freq, lag_deg=None, stop=4e-6, step=1e-10):
+    time = np.arange(0, stop, step)
+    lags = lag_deg or [60 * index for index in range(6)]
+    taps = [0.3 + 0.25 * np.sin(2 * np.pi * freq * time - np.deg2rad(lag)) for lag in lags]
+    return time, taps
+
+
+def test_phase_of_an_even_six_phase_set():
+    time, taps = six_taps(5e6)
+    assert measure.phase_error(time, taps, 1e-6, 3e-6) == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("shift, expected", [(3.05, 3.05), (2.95, 2.95), (-3.05, 3.05)])
+def test_phase_just_past_and_inside_3_degrees(shift, expected):
+    lags = [0, 60, 120, 180 + shift, 240, 300]
+    time, taps = six_taps(5e6, lags)
+    # tap3 moved by the shift opens one spacing and closes the next by the same amount
+    assert measure.phase_error(time, taps, 1e-6, 3e-6) == pytest.approx(expected, abs=0.01)
+
+
+def test_phase_worst_in_both_orders():
+    # a 5 degree shift of one tap and a 2 degree shift of another, in either order
+    first = [0, 60 + 5, 120, 180, 240 + 2, 300]
+    second = [0, 60 + 2, 120, 180, 240 + 5, 300]
+    results = [measure.phase_error(*six_taps(5e6, lags), 1e-6, 3e-6) for lags in (first, second)]
+    assert results == pytest.approx([5, 5], abs=0.01)
+
+
+def test_phase_of_split_halves():
+    # the negative taps 97 degrees behind the positive ones instead of 180: in time order
+    # 0, 60, 97, 120, 157, 217, so the spacings are 60, 37, 23, 37, 60 and 143 degrees
+    lags = [0, 60, 120, 97, 157, 217]
+    time, taps = six_taps(5e6, lags)
+    assert measure.phase_error(time, taps, 1e-6, 3e-6) == pytest.approx(83, abs=0.1)
+
+
+def test_phase_needs_six_crossing_taps():
+    time, taps = six_taps(5e6)
+    with pytest.raises(measure.MeasureError, match="six taps"):
+        measure.phase_error(time, taps[:5], 1e-6, 3e-6)
+    taps[2] = np.full_like(time, 0.3)
+    taps[2][0] = 0.31
+    with pytest.raises(measure.MeasureError, match="cross"):
+        measure.phase_error(time, taps, 1e-6, 3e-6)
+    with pytest.raises(measure.MeasureError, match="no samples"):
+        measure.phase_error(time, six_taps(5e6)[1], 5e-6, 6e-6)

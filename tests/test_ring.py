@@ -81,3 +81,33 @@ def test_garbled_table_fails(text, message):
 def test_size_outside_the_kit_fails():
     with pytest.raises(tech.TechError, match="no model bin"):
         ring_text(replace("width = 0.42", "width = 0.3"))
+
+
+def test_junctions_follow_the_drawn_regions():
+    text = ring_text()
+    # MP, 4 um wide: four fingers share their regions, so half of a 0.28 um inner region each,
+    # 4 x 0.14 = 0.56 um2 and 4 + 0.28 = 4.28 um
+    load = instances(text, "MP1P")[0]
+    assert "AD=0.56 AS=0.56 PD=4.28 PS=4.28" in load
+    # MSR, 2 um wide, is drawn alone with two outer regions of 0.265 um,
+    # 2 x 0.265 = 0.53 um2 and 2 x (2 + 0.265) = 4.53 um
+    sink = instances(text, "MSR")[0]
+    assert "AD=0.53 AS=0.53 PD=4.53 PS=4.53" in sink
+
+
+def test_series_strings():
+    text = ring_text(SAMPLE + "\n".join([
+        "", "[branch.mi4]", 'device = "nfet_01v8_lvt"', "width = 4", "length = 0.5", "count = 2",
+        "series = 3", 'drain = "vbn"', 'gate = "vbn"', 'source = "vss"', ""]))
+    strings = [line.split()[:5] for line in text.splitlines() if line.startswith("XMI4_")]
+    assert strings == [
+        ["XMI4_1_1", "vbn", "vbn", "mi4_1_1", "vss"], ["XMI4_1_2", "mi4_1_1", "vbn", "mi4_1_2", "vss"],
+        ["XMI4_1_3", "mi4_1_2", "vbn", "vss", "vss"], ["XMI4_2_1", "vbn", "vbn", "mi4_2_1", "vss"],
+        ["XMI4_2_2", "mi4_2_1", "vbn", "mi4_2_2", "vss"], ["XMI4_2_3", "mi4_2_2", "vbn", "vss", "vss"]]
+
+
+def test_replica_cascode():
+    text = ring_text(SAMPLE + "\n[replica_cascode]\ndevice = \"nfet_01v8_lvt\"\nwidth = 8\nlength = 0.5\ncount = 1\n")
+    assert instances(text, "MCR")[0].split()[1:5] == ["vbp", "vbn", "sr", "vss"]
+    assert instances(text, "MSR")[0].split()[1:5] == ["sr", "vbn", "vss", "vss"]
+    assert not instances(ring_text(), "MCR")

@@ -17,6 +17,17 @@ $(BUILD)/hand_law.txt $(BUILD)/gain_probe.txt: $(BUILD)/%.txt: %.py ../../design
 	python3 $< > $@.partial
 	mv $@.partial $@
 
+# LOCK PROBE
+# Each probe file holds stage sizings; each runs at tt 27 C, ss 0 C and ff 120 C, five at a time.
+PROBES := $(basename $(notdir $(wildcard probes/*.toml)))
+
+lock: $(PROBES:%=$(BUILD)/probe_%.txt)
+	@cat $^
+
+$(BUILD)/probe_%.txt: probes/%.toml lock_probe.py $(DEPENDS) | $(BUILD)
+	python3 lock_probe.py $< 5 > $@.partial
+	mv $@.partial $@
+
 # SEARCH
 # About 100 evaluations of three corners each, two at a time; an hour or more on 6 cores.
 search: | $(BUILD)
@@ -29,6 +40,6 @@ $(BUILD):
 	mkdir -p $@
 
 clean:
-	rm -f $(FIGURES)
+	rm -f $(FIGURES) $(PROBES:%=$(BUILD)/probe_%.txt)
 
-.PHONY: all search clean
+.PHONY: all lock search clean

@@ -21,7 +21,8 @@ STUDY_TEMPS = (0, 27, 60, 90, 120)
 KICK_END = 1e-7
 FLAVOURS = {"nl": "nfet_01v8_lvt", "n": "nfet_01v8", "pl": "pfet_01v8_lvt", "p": "pfet_01v8"}
 SWEEP = "foreach celsius 0 20 27 40 60 80 100 120"
-WRITE = "wrdata tempco_{$celsius}.txt v(tap0) v(tap3) i(vdd) i(v.xreference.vsense) v(iref)"
+WRITE = ("wrdata tempco_{$celsius}.txt v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) i(vdd) "
+         "i(v.xreference.vsense) v(iref)")
 TRAN = "tran 1n 8u 0 1n"
 PROBES = "v(xdut.vbp) @m.xdut.xmt1_1.msky130_fd_pr__{tail}[id] @m.xdut.xmm1_1.msky130_fd_pr__{mirror}[id]"
 
@@ -63,7 +64,8 @@ def deck(sizes, corner, temps=STUDY_TEMPS, shifts=None, stop=None, seed=None):
 
 # FIGURES
 def figures(path, tail_count, mirror_count=1):
-    time, wave = measure.read_waveform(path, ["v(tap0)", "v(tap3)", "i(vdd)",
+    taps = [f"v(tap{index})" for index in range(6)]
+    time, wave = measure.read_waveform(path, taps + ["i(vdd)",
                                               "i(v.xreference.vsense)", "v(iref)", "v(xdut.vbp)"])
     currents = [name for name in open(path).readline().split() if name.endswith("[id]")]
     _, current_wave = measure.read_waveform(path, currents)
@@ -85,6 +87,7 @@ def figures(path, tail_count, mirror_count=1):
         headroom_v=0.9 - float(wave["v(iref)"][inside].max()),
         vbp_min_mv=1e3 * float(wave["v(xdut.vbp)"][inside].min()),
         tail_na=1e9 * tail_count * mean(current_wave[currents[0]]),
+        phase_error_deg=measure.phase_error(time, [wave[tap] for tap in taps], window.start, window.stop),
     )
     if len(currents) > 1:
         result["mirror_na"] = 1e9 * mirror_count * mean(current_wave[currents[1]])
