@@ -45,10 +45,28 @@ def latch_lines(latch):
     return lines
 
 
+def _native(line, prefixes):
+    """An nfet_01v8_lvt instance whose name starts with one of prefixes, as a native nfet_03v3_nvt.
+
+    goolip draws only the 1.8 V devices, so the probe writes them and renames the model here. A
+    native device has no p-well of its own: its body is the substrate.
+    """
+    words = line.split()
+    if (len(words) > 5 and any(words[0].startswith(prefix) for prefix in prefixes)
+            and words[5] == "sky130_fd_pr__nfet_01v8_lvt"):
+        words[4] = "vss"
+        words[5] = "sky130_fd_pr__nfet_03v3_nvt"
+        return " ".join(words)
+    return line
+
+
 def write_with_latch(sizes, *args, **kwargs):
     """The ring writer, with the probe's latch appended when the sizes carry one."""
     latch = sizes.get("latch")
-    text = WRITER({key: value for key, value in sizes.items() if key != "latch"}, *args, **kwargs)
+    native = sizes.get("native", {}).get("prefixes", [])
+    text = WRITER({key: value for key, value in sizes.items() if key not in ("latch", "native")},
+                  *args, **kwargs)
+    text = "\n".join(_native(line, native) for line in text.splitlines())
     if not latch:
         return text
     return text.replace(".ends ring", "\n".join(latch_lines(latch)) + "\n.ends ring")
@@ -85,8 +103,9 @@ def main(argv):
     spec = tomllib.loads(Path(argv[1]).read_text())
     workers = int(argv[2]) if len(argv) > 2 else 4
     base = table.osc_sizes(ringbench.ROOT / spec.pop("base", "design/osc_sizes.toml"))
-    jobs = [(name, dict(variant(base, {key: value for key, value in changes.items() if key != "latch"}),
-                        **({"latch": changes["latch"]} if "latch" in changes else {})), corner, temp)
+    extras = ("latch", "native")
+    jobs = [(name, dict(variant(base, {key: value for key, value in changes.items() if key not in extras}),
+                        **{key: changes[key] for key in extras if key in changes}), corner, temp)
             for name, changes in spec.items() for corner, temp in POINTS]
     with ThreadPoolExecutor(workers) as pool:
         for name, tag, figures in pool.map(one, jobs):
