@@ -39,6 +39,13 @@ figures here. The second run is held to two cores with ``taskset -c 0,1``, so
        (spec 646 s, faults 563 s, drc 344 s)
      - 2
      - 1213 s
+   * - 52e7a2d
+     - 116 Python tests, the device cells, the tempco bench with mirror-fed tap loads
+       and junction areas, the comp_resized fault; held to cores 0 and 1 while the
+       study's runs used the other six (drc 427 s, spec 657 s, faults 482 s, which
+       overlap)
+     - 2
+     - 1144 s
 
 Command: ``git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run``,
 with ``taskset -c 0,1`` in front of ``bash`` for the 2-core row.

@@ -276,16 +276,19 @@ reviewer's other figures were read and not rerun.
        each half is a single-ended three-inverter ring and the common mode
        is not suppressed.
      - serious
-     - None yet. The project's lock probe (15 sizings of tail, pair and a
-       cross-coupled latch on its own tail) found none that locks at tt
-       27 °C, ss 0 °C and ff 120 °C together. Tails of 3.6 µm lock at tt
+     - None yet. The project's lock probe (18 sizings of tail, pair, a
+       cross-coupled latch on its own tail and native load diodes) found
+       none that locks at tt 27 °C, ss 0 °C and ff 120 °C together. Tails of 3.6 µm lock at tt
        and ff (2.9° and 0.1°) but keep 54.6° at ss 0 °C, where the tail
        node stays at 46 mV; wider pairs cut the ss error to 7.5 to 41° only
        at 2.1 to 4.3 MHz, or stop the ring at ff 120 °C; the latch brings
-       the error to 10 to 15° at about half the frequency. A stage whose
-       tail limits at every corner needs about 100 mV of tail headroom at
-       ss and 0 °C, which is a change of the stage and will be reviewed
-       before it is sized.
+       the error to 10 to 15° at about half the frequency; native diodes
+       lift vbp at ss 0 °C to 385 mV but leave 22 to 59°. The halves lock
+       exactly where a stage's common-mode gain is under 2 (the gain probe
+       gives 0.13 to 9.1 over tt, ss and ff). A stage whose tail limits at
+       every corner needs about 100 mV of tail headroom at ss and 0 °C,
+       which is a change of the stage and will be reviewed before it is
+       sized.
      - ``goolip:case:antiphase_lock``; lock probe
        (``make -C study/compensation_structure lock``) and the study's
        ``phase_error_deg`` figure; ``osc:spec:tap_phase`` with the tran

@@ -10,7 +10,8 @@ temperature, so that the mirror current falls as the ring would otherwise speed 
 buffer will take both clock edges from matched differential crossings of stage 3.
 
 The ring core is built as a schematic, ``cells/ring.spice``, which ``netlist/osc.py``
-writes from ``design/osc_sizes.toml``. The tempco bench signs it off on the schematic.
+writes from ``design/osc_sizes.toml``. The tempco bench measures it on the schematic,
+where it does not yet hold the row (see Lock of the two halves).
 The buffer and the osc cell follow in the next part-1 issue, and the layout in part 3.
 The structure was chosen among three candidates in
 ``doc/studies/compensation_structure.rst``.
@@ -114,6 +115,28 @@ Ring core
      - 4 strings of 4 in series
      - diode at vbn
 
+Lock of the two halves
+----------------------
+
+The ring does not yet work as a differential ring. Its tails run in triode and
+can sink about twice one load's limit, so each half of the ring (taps 0 to 2 and
+taps 3 to 5) is a single-ended ring of three inverters, and the two halves are tied
+only through the common tail nodes. They settle at a phase that depends on the
+corner and the temperature, not at 180°: at tt and 27 °C the worst tap spacing is
+51° from 60°, at ss and 0 °C 62°, and only at ff and 120 °C, where the tails
+limit, 0.5° (run: ``make -C study/compensation_structure lock`` at commit
+52e7a2d, probe ``base_design``). The halves lock where a stage's common-mode gain
+at the balanced point is under 2, which holds only at 120 °C at tt and ff (gain
+probe, same run). The specification allows 3°. The frequency also
+jumps where the halves change their lock state, which is what now breaks the
+tempco row (see the bench below). This is finding 17 of ``doc/design_review.rst``
+and the pending case ``goolip:case:antiphase_lock``. The lock probe and what it
+showed are in ``doc/studies/compensation_structure.rst``. The rest of this note
+describes the ring as it is.
+
+Regime
+------
+
 The ring works at the point where one load can just carry half of the tail. The
 replica fixes the product of MP's capacity and the branch current (see the load law
 below), and MNR, MPR and MSR are sized so that this limit is about 85 nA per side at
@@ -127,7 +150,10 @@ to rail to rail. From 0 to 120 °C it grows 5% at tt and 16% at ss, and at ff it
 above 90 °C.
 
 The tails carry the load currents rather than set them, so their headroom rule from
-the design review (4kT/q on every tail at ss and 0 °C) is replaced by two others.
+the design review (4kT/q on every tail at ss and 0 °C) was replaced by two others.
+This holds up to about 90 °C. At 120 °C the tail node rises to 0.24 to 0.36 V and the
+tails limit, and at ff and 120 °C a stage carries 143.8 nA (design review,
+finding 21).
 The replica sink MSR sets the current and must stay saturated, so vbp keeps at least
 4kT/q above vss. The tails must keep a capacity of about twice the load limit at every
 corner, so that the low level stays near vss. When that margin is lost, as in a first
@@ -139,12 +165,12 @@ its own gate voltage, and with L = 2 µm the drain-induced barrier lowering made
 load current, and the frequency, rise about 10% more over temperature. MPR runs at a
 higher current density than MP so that it stays saturated at ff and 120 °C, where
 the threshold magnitude is lowest. MN is wide to keep vbp up at ss and 0 °C. MI1 only passes iref to the
-mirror node, so that the reference pin and vbn are two nets; it drops under 10 mV at
-ss and 0 °C. MI3 is made of sixteen short devices in four series strings because its
+mirror node, so that the reference pin and vbn are two nets; it drops 11.2 mV at
+ss and 0 °C (design review, finding 24). MI3 is made of sixteen short devices in four series strings because its
 share of iref, 28% at tt and 27 °C, enters the frequency directly. The strings keep
 the short-channel threshold of one 0.5 µm device with four times its gate area.
 
-.. list-table:: Balanced operating point (run: ``python3 study/compensation_structure/hand_law.py`` at commit 27be995)
+.. list-table:: Balanced operating point (run: ``python3 study/compensation_structure/hand_law.py`` at commit 52e7a2d)
    :header-rows: 1
 
    * - figure
@@ -208,7 +234,9 @@ sets vbp with the same two devices at the replica current :math:`I_R`, so that
    I_{cap} \cdot I = \rho_N \rho_P I_R^2 , \qquad \rho_N = \frac{(W/L)_{MN}}{(W/L)_{MNR}},
    \quad \rho_P = \frac{(W/L)_{MP}}{(W/L)_{MPR}} .
 
-The thresholds cancel, and the most current one load can give is
+The thresholds cancel where the n and p thresholds move together, that is at tt, ss
+and ff. At sf and fs they move apart and the load limit is 76 and 95 nA against
+85 nA at tt (design review, finding 22). The most current one load can give is
 :math:`\sqrt{\rho_N \rho_P}\, I_R`. With :math:`\rho_N = 80/13` and
 :math:`\rho_P = 4 \cdot 3.2/5.8` that is 3.69 times I_R.
 
@@ -241,7 +269,7 @@ density (short-channel for MI3, flavour for MI2). The share grows as V_T grows, 
 :math:`I_{MM1} = I_{ref}/(1 + \sum I_{MI}/I_{MM1})` falls. Taking n and both offsets
 from the 27 °C operating point and holding them constant gives:
 
-.. list-table:: Hand laws against ngspice operating points, tt (run: ``python3 study/compensation_structure/hand_law.py`` at commit 27be995)
+.. list-table:: Hand laws against ngspice operating points, tt (run: ``python3 study/compensation_structure/hand_law.py`` at commit 52e7a2d)
    :header-rows: 1
 
    * - figure
@@ -261,7 +289,7 @@ from the 27 °C operating point and holding them constant gives:
      - +5.5%
    * - I(MM1) change, 27 to 120 °C
      - −14.0%
-     - −16.9%
+     - −17.1%
    * - load limit at 27 °C, tap0 held at 0.1 V
      - 81.3 nA (3.69 × 22.0 nA)
      - 85.3 nA
@@ -281,9 +309,11 @@ lowest during oscillation, above 4kT/q (94 mV). The ring started from the bench'
 at every one of the 24 tempco points and at the 15 study points.
 
 The bias nodes carry large gate areas (about 410 µm² on vbn and 330 µm² on vbp), fed
-by 150 nA and 22 nA. From a supply ramp at zero they take tens of
-microseconds to settle, so the tempco bench starts from the operating point at full
-supply instead of ramping it. The power-up time is not measured yet.
+by 150 nA and 22 nA. From a 2 µs supply ramp the first full cycle comes 15.6 µs
+after the ramp at ss and 0 °C and 2.1 µs after it at ff and 120 °C (design review,
+finding 23, the reviewer's run). The tempco bench therefore starts from the
+operating point at full supply instead of ramping it. The specification sets no
+start-up time, and the tran bench of part 1 starts from a ramp.
 
 Tempco bench
 ------------
@@ -291,15 +321,18 @@ Tempco bench
 ``benches/tempco.spice`` runs the ring core at 0, 20, 27, 40, 60, 80, 100 and 120 °C
 in one ngspice process per corner. iref comes from a pfet_01v8_lvt mirror (4/8) on its
 own 0.9 V supply, and each stage's two taps drive one buffer-input pair and two
-interpolator-slice input pairs (``benches/bench_cells.spice``). A 20 nA, 20 ns kick
-into tap0 at 55 ns starts the ring. The post script (``python3 -m goolip.measure
-tempco``) takes the rising zero crossings of tap0 − tap3, opens an 8-period window at
-the first period whose amplitude differs from the one before by less than 0.5%, and
-fails the run when no such window fits in the 8 µs transient. A ring whose last period
-swings less than 20 mV prints freq_mhz = 0, and then tc_ppm is computed with that
-zero, or set to 10⁶ when the ring stops at 27 °C.
+interpolator-slice input pairs (``benches/bench_cells.spice``). The tails of these
+pairs are nfet_01v8_lvt mirror devices on the ring's vbn, as they will be in use
+(design review, finding 18), and every device of the ring carries the junction areas
+and perimeters of its drawn fingers (finding 20). A 20 nA, 20 ns kick into tap0 at
+55 ns starts the ring. The post script (``python3 -m goolip.measure tempco``) takes
+the rising zero crossings of tap0 − tap3, opens an 8-period window at the first
+period whose amplitude differs from the one before by less than 0.5%, and fails the
+run when no such window fits in the 8 µs transient. A ring whose last period swings
+less than 20 mV prints freq_mhz = 0, and then tc_ppm is computed with that zero, or
+set to 10⁶ when the ring stops at 27 °C.
 
-.. list-table:: Tempco bench on the schematic (run: ``signoff sim signoff/osc.toml tempco --schematic`` at commit 27be995), f in MHz
+.. list-table:: Tempco bench on the schematic (run: ``signoff sim signoff/osc.toml tempco --schematic`` at commit 36b9f68), f in MHz
    :header-rows: 1
 
    * - corner
@@ -313,43 +346,48 @@ zero, or set to 10⁶ when the ring stops at 27 °C.
      - 120 °C
      - tc_ppm
    * - tt
-     - 7.154
-     - 7.181
-     - 7.205
-     - 7.205
-     - 7.192
-     - 7.160
-     - 7.186
-     - 7.142
-     - 72.7
+     - 6.431
+     - 6.464
+     - 6.461
+     - 6.502
+     - 6.493
+     - 6.236
+     - 5.909
+     - 5.828
+     - 870.1
    * - ss
-     - 6.611
-     - 6.700
-     - 6.707
-     - 6.675
-     - 6.645
-     - 6.653
-     - 6.599
-     - 6.525
-     - 225.6
+     - 5.805
+     - 5.930
+     - 5.928
+     - 5.949
+     - 5.922
+     - 5.924
+     - 5.895
+     - 5.638
+     - 438.3
    * - ff
-     - 7.755
-     - 7.815
-     - 7.796
-     - 7.820
-     - 7.968
-     - 7.992
-     - 8.026
-     - 8.035
-     - 298.8
+     - 7.106
+     - 7.149
+     - 7.157
+     - 7.151
+     - 6.571
+     - 6.567
+     - 6.567
+     - 6.597
+     - 687.2
 
-The row allows 600 ppm/°C, and the stretch row's 250 ppm/°C is met at tt and ss but
-not at ff. These are schematic figures. The extracted run comes with the layout in
-part 3, where the tap wiring adds capacitance and will lower every frequency.
+The row allows 600 ppm/°C: it is met at ss and missed at tt and ff, and the
+stretch row's 250 ppm/°C is missed at all three. The steps, 8% at ff between 40 and
+60 °C and 4 to 5% at tt between 60 and 100 °C, are where the two halves of the ring
+change their lock state, and they set the figure. Between the steps the frequency
+moves by less than 1%. The first bench, with ideal tails under the tap loads and no
+junction areas, gave 72.7, 225.6 and 298.8 ppm/°C (commit 27be995) and hid both.
+These are schematic figures. The extracted run comes with the layout in part 3,
+where the tap wiring adds capacitance and will lower every frequency.
 
-Frequency change for a 10 mV rise of one flavour's threshold magnitude at tt and 27 °C is −1.5% for
-nfet_01v8_lvt, +0.3% for nfet_01v8 and −0.6% for pfet_01v8_lvt (run: ``make -C
-study/compensation_structure`` at commit 27be995). Mismatch has not been simulated;
+On the first bench, the frequency change for a 10 mV rise of one flavour's threshold
+magnitude at tt and 27 °C was −1.5% for nfet_01v8_lvt, +0.3% for nfet_01v8 and −0.6%
+for pfet_01v8_lvt (run: ``make -C study/compensation_structure`` at commit 27be995). Mismatch has not been simulated;
 it comes with the mc bench.
 
 Compensation direction

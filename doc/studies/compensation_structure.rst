@@ -16,8 +16,14 @@ candidates differ only in their size tables under
 into the ring core. ``ringbench.py`` adds probes (vbp, one tail device, one MM1 unit)
 and runs 0, 27, 60, 90 and 120 °C, with the bench's settle rule and 8-period window.
 
-All figures below come from one run, ``make -C study/compensation_structure`` at
-commit 27be995, unless another run is named.
+The tables under Candidates, Frequency, Currents and Threshold sensitivity come from
+the first bench, run as ``make -C study/compensation_structure`` at commit 27be995.
+That bench fed the tap loads' pairs from ideal tail sources and gave the ring no
+junction areas. The review of the change (``doc/design_review.rst``, findings 17, 18
+and 20) showed that both flattered the tempco and that the two halves of each stage
+do not lock in antiphase. The section Second bench gives all four candidates on the
+corrected bench, where none holds the row at tt, ss and ff, and the section Lock of
+the two halves gives the probes of a fix.
 
 Candidates
 ----------
@@ -63,7 +69,7 @@ made, each with 8 learners and 6 µs transients:
      - 21
    * - focused, MI3 as four strings of four (``python3 search.py 4 96`` at commit 27be995)
      - 4
-     - 40, stopped by hand at 40 of 96
+     - 40, stopped early at 40 of 96
      - 28 min
      - 28
      - 14
@@ -326,8 +332,8 @@ is candidate 3.
 Choice
 ------
 
-Candidate 3 has the widest margin on the tempco row at all three corners (worst
-296 ppm/°C against 600), keeps the iref headroom at 0.49 V or more, holds vbp at
+On the first bench, candidate 3 has the widest margin on the tempco row at all three
+corners (worst 296 ppm/°C against 600), keeps the iref headroom at 0.49 V or more, holds vbp at
 100 mV at ss and 0 °C, and has a stage gain between 4.8 and 47 at the balanced point
 over the 15 corner and temperature points (run: ``python3
 study/compensation_structure/gain_probe.py``). Its ring core draws 595 to 625 nA at 27 °C including the
@@ -348,3 +354,312 @@ What was not run
   a first set of runs (with an ideal connection between iref and vbn in place of the
   pass device) were made outside the repository, and they agreed within 8% on every
   box coefficient.
+
+Second bench
+------------
+
+The bench was corrected after the review of the change. Every tap load's pair now
+has an nfet_01v8_lvt mirror tail on the ring's vbn (finding 18), and every device of
+the ring carries the drain and source areas and perimeters of its drawn fingers
+(finding 20). The chosen design on the corrected bench at its eight temperatures
+(run: ``signoff sim signoff/osc.toml tempco --schematic`` at commit 36b9f68):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - f at 0 / 27 / 60 / 120 °C (MHz)
+     - box (ppm/°C)
+   * - tt
+     - 6.431 / 6.461 / 6.493 / 5.828
+     - 870.1
+   * - ss
+     - 5.805 / 5.928 / 5.922 / 5.638
+     - 438.3
+   * - ff
+     - 7.106 / 7.157 / 6.571 / 6.597
+     - 687.2
+
+The row is missed at tt and ff. The frequency no longer drifts smoothly: it steps
+by 8% at ff between 40 and 60 °C and by 4 to 5% at tt between 60 and 100 °C, where
+the two halves of the ring change their lock state (next section).
+
+All four candidates were run again on the corrected bench (run: ``make -C
+study/compensation_structure`` at commit 52e7a2d). Phase error is the worst of the
+six tap spacings against 60° over the window; the specification allows 3°.
+
+.. list-table:: Second bench, f in MHz
+   :header-rows: 1
+
+   * - candidate
+     - corner
+     - f at 0 / 27 / 60 / 90 / 120 °C
+     - box (ppm/°C)
+     - phase error, 0 / 27 / 60 / 90 / 120 °C
+   * - 1, convex law
+     - tt
+     - 9.34 / 10.35 / 10.80 / 9.95 / 9.00
+     - 1445.0
+     - 2.9° / 1.4° / 0.6° / 0.7° / 1.1°
+   * -
+     - ss
+     - 4.09 / 8.45 / 9.53 / 10.17 / 9.83
+     - 5997.5
+     - 0.3° / 2.2° / 1.7° / 0.7° / 0.6°
+   * -
+     - ff
+     - 11.70 / 11.73 / 10.54 / 9.70 / 10.08
+     - 1438.5
+     - 0.8° / 0.5° / 0.7° / 1.3° / 0.4°
+   * - 2, load bias
+     - tt
+     - 3.20 / 3.39 / 3.56 / 3.67 / 3.79
+     - 1454.6
+     - 39.5° / 42.1° / 39.2° / 20.6° / 2.4°
+   * -
+     - ss
+     - 2.74 / 2.99 / 3.21 / 3.33 / 3.42
+     - 1915.1
+     - 34.5° / 39.9° / 38.1° / 37.4° / 23.0°
+   * -
+     - ff
+     - 3.65 / 3.82 / 3.96 / 4.12 / 3.97
+     - 1019.7
+     - 46.5° / 43.2° / 21.6° / 1.3° / 4.4°
+   * - 3, broad search best
+     - tt
+     - 5.72 / 5.73 / 5.73 / 5.41 / 5.17
+     - 821.0
+     - 54.2° / 52.0° / 50.9° / 66.0° / 2.2°
+   * -
+     - ss
+     - 5.17 / 5.31 / 5.26 / 5.24 / 5.16
+     - 234.9
+     - 58.9° / 55.5° / 51.9° / 50.8° / 54.3°
+   * -
+     - ff
+     - 6.27 / 6.31 / 5.84 / 5.80 / 5.94
+     - 673.8
+     - 50.6° / 50.5° / 47.7° / 0.8° / 0.3°
+   * - 3, chosen
+     - tt
+     - 6.43 / 6.46 / 6.50 / 6.08 / 5.83
+     - 864.3
+     - 53.3° / 51.3° / 49.8° / 63.7° / 1.5°
+   * -
+     - ss
+     - 5.83 / 5.97 / 5.95 / 5.94 / 5.83
+     - 206.5
+     - 62.0° / 54.4° / 50.8° / 49.4° / 54.4°
+   * -
+     - ff
+     - 7.09 / 7.14 / 6.55 / 6.55 / 6.58
+     - 689.0
+     - 49.6° / 49.7° / 25.1° / 0.6° / 0.5°
+
+.. list-table:: Second bench, currents, swing, headroom and threshold sensitivity
+   :header-rows: 1
+
+   * - candidate
+     - mean tail at tt, 0/27/120 °C (nA)
+     - swing at tt, 0/27/120 °C (mV)
+     - supply at 27 °C, tt/ss/ff (nA)
+     - worst headroom (V)
+     - f change per 10 mV, nfet_01v8_lvt / nfet_01v8 / pfet_01v8_lvt
+   * - 1, convex law
+     - 94.9 / 104.7 / 138.2
+     - 205 / 186 / 202
+     - 519.1 / 495.9 / 524.3
+     - 0.077 at ss, 0 °C
+     - −0.73% / −1.54% / −1.04%
+   * - 2, load bias
+     - 78.5 / 85.9 / 104.1
+     - 568 / 592 / 631
+     - 427.1 / 402.9 / 448.1
+     - 0.472 at ss, 0 °C
+     - −3.72% / 0 / −0.20%
+   * - 3, broad search best
+     - 128.8 / 130.5 / 125.7
+     - 595 / 617 / 622
+     - 560.9 / 552.8 / 570.9
+     - 0.493 at ss, 0 °C
+     - −2.09% / +0.49% / −0.27%
+   * - 3, chosen
+     - 147.4 / 150.0 / 144.3
+     - 608 / 630 / 634
+     - 622.2 / 611.4 / 635.2
+     - 0.487 at ss, 0 °C
+     - −2.40% / +0.54% / −0.27%
+
+No candidate holds the row at all three corners on the second bench. The best worst
+corner is candidate 3's broad search best, at 821.0 ppm/°C, against 864.3 for the
+chosen design; both keep the supply row and the headroom rule, and both miss the
+tap phase by 50° or more. Candidate 1 is the only one whose halves lock at every
+point (within 2.9°), and it misses the row at every corner, by ten times at ss,
+where its vbp falls to 33 mV at 0 °C and the iref headroom to 0.077 V. The chosen
+design's ss figure here, 206.5 ppm/°C, differs from the bench's 438.3 because the
+study samples five temperatures and its 120 °C run settled at 5.83 MHz, where the
+bench's settled at 5.64 MHz: the lock state that a run reaches moves its frequency by
+3% at the same corner and temperature.
+
+A search with the corrected bench and a penalty on the tap phase error (``python3
+search.py 5 96``, seed 5, stopped early after 48 evaluations and 20 minutes;
+search.py as at commit 36b9f68) found no design that runs above about 3.5 MHz with
+the halves locked. Its best point gave 688, 1115 and 965 ppm/°C at 3.25 MHz with
+phase errors near 30°.
+
+Lock of the two halves
+----------------------
+
+Each stage's tails sit in triode, 30 to 60 mV above vss, and can sink about twice
+one load's limit. The tail capacity against the load limit stays between 1.85 and
+2.05 over the seven points that ``tail_ratio.py`` runs (tt, ss and ff, 0 and 120 °C,
+and tt at 27 °C; run: ``python3 study/compensation_structure/tail_ratio.py`` at
+commit 36b9f68), so the replica tracks the tails well. What is missing is headroom:
+with the tail in triode the common mode of a stage is not rejected, and each half of
+the ring (taps 0 to 2 and taps 3 to 5) is a single-ended ring of three inverters.
+The halves are tied only through the tail nodes, and they settle at a phase that
+depends on the corner and temperature.
+
+The lock probe (run: ``make -C study/compensation_structure lock`` at commit
+52e7a2d, which repeated the figures of its first run at commit 36b9f68 and added
+the native rows) runs stage sizings from ``probes/`` at tt 27 °C, ss 0 °C and ff 120 °C
+with a 6 µs transient. Phase error is the worst tap spacing against 60°, tail is the
+mean voltage of stage 1's tail node; 0 MHz means the ring stopped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sizing
+     - tt 27 °C: f (MHz), phase error, tail
+     - ss 0 °C
+     - ff 120 °C
+   * - design (tails 6 × 4.1/4, pair 2 × 0.42/0.5)
+     - 6.47, 51.3°, 51 mV
+     - 5.83, 62.0°, 30 mV
+     - 6.58, 0.5°, 302 mV
+   * - tails 3.6 µm
+     - 6.42, 2.9°, 118 mV
+     - 5.73, 54.6°, 46 mV
+     - 6.78, 0.1°, 412 mV (swing 189 mV)
+   * - tails 3.0 µm
+     - 0
+     - 0
+     - 0
+   * - tails 3.6 µm, pair nfet_01v8
+     - 5.05, 4.1°, 61 mV
+     - 0
+     - 0
+   * - tails 3.0 µm, pair nfet_01v8
+     - 0
+     - 0
+     - 0
+   * - tails 3.6 µm, pair 1 × 0.42/1
+     - 6.02, 0.5°, 88 mV
+     - 5.41, 27.2°, 39 mV
+     - 0
+   * - tails 3.6 µm, pair 2 × 1/0.5
+     - 4.90, 1.5°, 121 mV
+     - 4.35, 41.3°, 48 mV
+     - 5.64, 0.1°, 422 mV (swing 188 mV)
+   * - tails 3.6 µm, pair 2 × 2/0.5
+     - 3.67, 20.8°, 143 mV
+     - 3.20, 22.9°, 56 mV
+     - 4.46, 0.2°, 448 mV
+   * - tails 3.8 µm, pair 2 × 2/0.5
+     - 3.34, 13.5°, 88 mV
+     - 3.19, 36.6°, 45 mV
+     - 3.98, 1.3°, 420 mV
+   * - tails 3.4 µm, pair 2 × 2/0.5
+     - 5.62, 0.3°, 205 mV (swing 264 mV)
+     - 3.31, 11.1°, 76 mV
+     - 0
+   * - tails 3.6 µm, pair 2 × 4/0.5
+     - no settled window in 6 µs
+     - 2.12, 7.5°, 68 mV
+     - 3.12, 0.4°, 475 mV
+   * - latch, 1 tail unit
+     - 3.44, 12.8°, 29 mV
+     - 3.30, 14.5°, 20 mV
+     - 3.56, 3.5°, 67 mV
+   * - latch, 2 tail units
+     - 3.01, 13.9°, 23 mV
+     - 2.84, 15.8°, 17 mV
+     - 3.09, 7.7°, 46 mV
+   * - latch, 3 tail units
+     - 2.93, 13.4°, 21 mV
+     - 2.74, 14.8°, 16 mV
+     - 3.02, 7.9°, 38 mV
+   * - latch, 1 tail unit, tails 3.6 µm
+     - 3.46, 10.3°, 40 mV
+     - 3.34, 14.0°, 27 mV
+     - 4.04, 1.0°, 222 mV
+   * - native diodes, tails 4.1 µm
+     - 5.61, 22.3°, 39 mV
+     - 5.08, 28.6°, 31 mV
+     - 6.37, 26.6°, 61 mV
+   * - native diodes, tails 3.6 µm
+     - 5.54, 45.0°, 62 mV
+     - 5.12, 47.8°, 46 mV
+     - 5.08, 2.5°, 178 mV
+   * - native diodes, tails 3.3 µm
+     - 4.94, 59.1°, 109 mV
+     - 4.98, 52.0°, 70 mV
+     - 4.83, 0.5°, 320 mV
+
+The latch rows add, per stage, a cross-coupled nfet_01v8_lvt pair (0.42/0.5) between
+the two outputs on its own tail of 4.1/4 units on vbn. That is a change of the stage,
+probed here and not written into the design.
+
+The native rows make MN and MNR native nfet_03v3_nvt devices (40 and 7 units of
+4/0.5, inside the model's bins), whose threshold near zero lifts x and vbp: vbp at
+ss and 0 °C rises from 97 to 385 mV, which would clear finding 19, and the swing
+grows to about 0.8 V. The halves still do not lock at tt and ss (22 to 59°). The
+probe renames the devices in the written netlist (``lock_probe.py``); goolip draws
+only the 1.8 V devices, so this is also probed here and not written into the design.
+
+The gain probe gives the condition in small signal (run: ``make -C
+study/compensation_structure`` at commit 52e7a2d). Each half of the ring is a
+three-stage ring of the common mode, which rings on its own when the common-mode
+gain of a stage reaches 2. At the balanced point that gain is 8.1, 8.5 and 0.65 at tt
+and 0, 27 and 120 °C, 6.4, 9.1 and 3.1 at ss, 5.7, 3.0 and 0.13 at ff, 20 to 23 at
+sf (4.9 at 120 °C), and 1.9, 2.1 and 0.04 at fs. The halves lock at exactly the
+points where it is under 2 (tt and ff at 120 °C). The same gain taken from two
+operating points with both inputs 1 mV above and below the balanced level agrees
+with the AC figure within 0.3% at all 15 points and has the inverting sign. The
+differential gain is 4.8 to 46.8 over the same points.
+
+Candidate 1 (first section) is the one structure in this study whose halves lock:
+on the second bench its phase error is at most 2.9° over all 15 points. Its tails
+limit, with k near 1.5 and a swing of 130 to 450 mV, so the common mode is held.
+Its frequency then follows the tail current through the load law, and the tempco
+row is missed by 2.4 to 10 times.
+
+Three things follow. First, every point that locked within 3° had its tail node at
+88 mV or more, and at ss and 0 °C no sizing got there: the tail sits at 16 to 76 mV
+and the error at 7 to 62°. The native rows show that lifting the load's levels
+alone does not move the tail node at ss. The converse does not hold for the wide pairs, which
+kept 13.5° and 20.8° at tt with 88 and 143 mV. Second, narrower tails or a higher-threshold
+pair move the ring towards the limit at ff and 120 °C, where the swing collapses and
+the ring stops. Third, a wider pair lifts the tail node at ss by only 10 to 20 mV
+while its gate load halves the frequency. A stage that locks at every corner needs
+its tail to limit, with about 4kT/q across it at ss and 0 °C, so that its common-mode
+gain stays under 2 at every point, and the stack of the present stage leaves about
+50 mV there. Finding its fix (the design review's
+finding 2 lists widening MN and MD, MP's bulk at its source and MN in an isolated
+p-well; the last two are already in) is a change of the stage, reviewed before it is
+sized, and it will move the temperature law, so the tempco row is open until then.
+
+What was not run on the second bench
+------------------------------------
+
+* The search with the phase penalty stopped at 48 of its 96 evaluations.
+* The lock probe runs three points (tt 27 °C, ss 0 °C, ff 120 °C) with a 6 µs
+  transient. The lock state that a run reaches depends on the run, as the ss
+  figure at 120 °C above shows; no run varied the kick or the starting point to map
+  the states.
+* The gain probe runs only the chosen design's sizes, so the common-mode criterion
+  was compared with the lock only at that design's points.
+* No stage change was sized. The fix of finding 17 is a change of the architecture
+  and is reviewed before sizing.
+* No Monte Carlo, as on the first bench.
