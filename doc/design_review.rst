@@ -286,9 +286,10 @@ reviewer's other figures were read and not rerun.
        lift vbp at ss 0 °C to 385 mV but leave 22 to 59°. The halves lock
        exactly where a stage's common-mode gain is under 2 (the gain probe
        gives 0.13 to 9.1 over tt, ss and ff). A stage whose tail limits at
-       every corner needs about 100 mV of tail headroom at ss and 0 °C,
-       which is a change of the stage and will be reviewed before it is
-       sized.
+       every corner needs about 100 mV of tail headroom at ss and 0 °C;
+       with MP kept near saturation the present stack then needs 0.959 V
+       against 0.9 V. The fix is a change of the stage and will be
+       reviewed before it is sized.
      - ``goolip:case:antiphase_lock``; lock probe
        (``make -C study/compensation_structure lock``) and the study's
        ``phase_error_deg`` figure; ``osc:spec:tap_phase`` with the tran

@@ -36,10 +36,11 @@ INNER_NODES = {"vbp", "xr", "sr"} | {f"tail{n}" for n in (1, 2, 3)} | {
 
 
 def _junctions(row):
-    """Source and drain junctions of one instance, as goolip.mos would draw its group.
+    """Source and drain junctions of one instance, close to how goolip.mos would draw its group.
 
     A group of several parallel devices is drawn as one multi-finger device, so each
-    instance gets half of a shared inner region; a lone device gets two outer regions.
+    instance gets half of a shared inner region on either side; the two outer regions at
+    the group's ends are counted as inner ones. A lone device gets two outer regions.
     """
     rule = tech.rules().nm
     width = row["width"]

@@ -647,8 +647,22 @@ its tail to limit, with about 4kT/q across it at ss and 0 °C, so that its commo
 gain stays under 2 at every point, and the stack of the present stage leaves about
 50 mV there. Finding its fix (the design review's
 finding 2 lists widening MN and MD, MP's bulk at its source and MN in an isolated
-p-well; the last two are already in) is a change of the stage, reviewed before it is
-sized, and it will move the temperature law, so the tempco row is open until then.
+p-well; the last two are already in) is a change of the stage, to be reviewed before
+it is sized, and it will move the temperature law, so the tempco row is open until
+then.
+
+The stack shows why no sizing of the present stage gets there. At ss and 0 °C the
+balanced operating point (``hand_law.py``, run at commit 52e7a2d) puts x at 0.6225 V,
+the taps at 0.5176 V and the tail at 0.0347 V, so MN drops 0.2775 V, MP 0.1049 V and
+MD 0.4829 V. MP must stay within a few kT/q of saturation, because the stage's gain
+comes from the load near its clip, and the tail needs 4kT/q, 94.1 mV at 0 °C, to
+limit. With the same three drops and that tail the stack needs 0.2775 + 0.1049 +
+0.4829 + 0.0941 = 0.959 V against the 0.9 V supply, 59 mV short. Each 10 times of MD
+width buys about n·kT/q·ln 10, some 80 mV, at ten times the gate load on every tap;
+the wide-pair rows above show the cost. A fix takes a gate-source drop out of the
+stack or lowers one: MP's source at vdd with the replica kept as the load law, or a
+low-threshold MN. The native rows lower MN's drop but leave the tails in triode,
+because their capacity is still about twice the load limit.
 
 What was not run on the second bench
 ------------------------------------
@@ -661,5 +675,5 @@ What was not run on the second bench
 * The gain probe runs only the chosen design's sizes, so the common-mode criterion
   was compared with the lock only at that design's points.
 * No stage change was sized. The fix of finding 17 is a change of the architecture
-  and is reviewed before sizing.
+  and must be reviewed before it is sized.
 * No Monte Carlo, as on the first bench.
