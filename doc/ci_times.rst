@@ -46,6 +46,10 @@ figures here. The second run is held to two cores with ``taskset -c 0,1``, so
        overlap)
      - 2
      - 1144 s
+   * - 83f82f3
+     - the same, with a docstring and notes changed
+     - 8
+     - 473 s
 
 Command: ``git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run``,
 with ``taskset -c 0,1`` in front of ``bash`` for the 2-core row.
