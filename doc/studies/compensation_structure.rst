@@ -501,6 +501,9 @@ design's ss figure here, 206.5 ppm/°C, differs from the bench's 438.3 because t
 study samples five temperatures and its 120 °C run settled at 5.83 MHz, where the
 bench's settled at 5.64 MHz: the lock state that a run reaches moves its frequency by
 3% at the same corner and temperature.
+The 43 ppm/°C by which the broad search best beats the chosen design at its worst
+corner is smaller than the spread that the lock state alone gives, so the size table
+was not changed.
 
 A search with the corrected bench and a penalty on the tap phase error (``python3
 search.py 5 96``, seed 5, stopped early after 48 evaluations and 20 minutes;
