@@ -14,11 +14,12 @@ POINTS = (("tt", 27), ("ss", 0), ("ff", 120), ("tt", 0), ("tt", 120), ("ss", 120
 
 def main():
     sizes = table.osc_sizes(ROOT / "design/osc_sizes.toml")
-    tail, sink = sizes["mirror_tail"], sizes["replica_sink"]
-    scale = (tail["count"] * tail["width"] / tail["length"]) / (sink["count"] * sink["width"] / sink["length"])
+    sink = sizes["replica_sink"]
+    scale = hand_law.square_ratio(sizes["mirror_tail"], sink)
     for corner, temp in POINTS:
         point = hand_law.operating_points(sizes, (temp,), hold_low=True, corner=corner)[temp]
-        replica, load = point["sink"], abs(point["load"])
+        # operating_points gives one unit's drain current; the replica current is all units'
+        replica, load = point["sink"] * sink["count"], point["load"]
         print(f"{corner}_{temp}c replica_na = {1e9 * replica:.2f} load_limit_na = {1e9 * load:.2f} "
               f"limit_per_replica = {load / replica:.3f} tail_per_limit = {scale * replica / load:.3f} "
               f"vbp_v = {point['xdut.vbp']:.3f}")
