@@ -5,7 +5,7 @@ export PDK ?= sky130A
 DEVICES := $(shell $(PYTHON) -c "import tomllib; print(' '.join(row['name'] for row in tomllib.load(open('design/devices.toml', 'rb'))['device']))")
 GDS := $(DEVICES:%=build/gds/%.gds)
 DEVICE_SCHEMATICS := $(DEVICES:%=build/cells/%.spice)
-SCHEMATICS := $(DEVICE_SCHEMATICS) build/cells/ring.spice
+SCHEMATICS := $(DEVICE_SCHEMATICS) build/cells/ring.spice build/cells/osc.spice
 GOOLIP := $(wildcard goolip/*.py)
 
 .PHONY: all views signoff test pytest schematics clean
@@ -22,7 +22,7 @@ $(GDS) &: layout/devices.py design/devices.toml $(GOOLIP)
 $(DEVICE_SCHEMATICS) &: netlist/devices.py design/devices.toml $(GOOLIP)
 	$(PYTHON) netlist/devices.py design/devices.toml build/cells
 
-build/cells/ring.spice: netlist/osc.py design/osc_sizes.toml $(GOOLIP)
+build/cells/ring.spice build/cells/osc.spice &: netlist/osc.py design/osc_sizes.toml $(GOOLIP)
 	$(PYTHON) netlist/osc.py design/osc_sizes.toml build/cells
 
 schematics:

@@ -1,4 +1,5 @@
-"""Figures taken from the benches' waveforms: ring frequency, settling and the box coefficient."""
+"""Figures taken from the benches' waveforms: ring and clock frequency, settling, the box
+coefficient and the stage gain."""
 
 import math
 import os
@@ -13,6 +14,13 @@ MIN_AMPLITUDE = 0.02  # V, differential; below this the ring counts as stopped
 STOPPED_PPM = 1e6  # box coefficient printed when the ring stops at 27 C
 TEMPCO_TEMPS = (0, 20, 27, 40, 60, 80, 100, 120)
 TEMPCO_PERIODS = 8
+TRAN_PERIODS = 10
+KICK_END_DEFAULT = 1e-7  # s; the tran window opens after the kick
+STOPPED_TAIL = 1e-6  # s at the end of the run over which a stopped ring is read
+STOPPED_PHASE_DEG = 60.0
+FFT_MIN_POINTS = 1024
+TRAN_COLUMNS = ("v(clk)", *(f"v(tap{index})" for index in range(6)), "i(vdd)",
+                "i(v.xreference.vsense)", "v(iref)")
 
 
 class MeasureError(ValueError):
@@ -29,20 +37,27 @@ class Window:
 
 
 # WAVEFORMS
-def read_waveform(path, columns):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_waveform(path, columns, min_rows=2, complex_scale=False):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    A complex vector fills two columns and is named over both, so its name gives the real
+    part. With complex_scale, rows one wider than the header carry the scale's imaginary
+    part, unnamed, next to its real part; ngspice writes an AC scale either way.
+    """
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
         raise MeasureError(f"{path}: {error}") from None
-    if len(lines) < 3:
+    if len(lines) < 1 + min_rows:
         raise MeasureError(f"{path}: no data")
     header = lines[0].split()
     missing = [name for name in columns if name not in header]
     if missing:
         raise MeasureError(f"{path}: no column {missing} in {header}")
     rows = [line.split() for line in lines[1:]]
+    if complex_scale and len(rows[0]) == len(header) + 1:
+        header.insert(1, header[0])
     if any(len(row) != len(header) for row in rows):
         raise MeasureError(f"{path}: rows do not match the header")
     try:
@@ -55,6 +70,12 @@ def read_waveform(path, columns):
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time does not increase")
     return time, {name: data[:, header.index(name)] for name in columns}
+
+
+def time_mean(time, signal, start, stop):
+    """Mean of signal over start to stop, linear between samples."""
+    moments = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    return float(np.trapezoid(np.interp(moments, time, signal), moments) / (stop - start))
 
 
 # CROSSINGS
@@ -106,6 +127,43 @@ def settled_window(time, signal, periods, after=0.0, tolerance=SETTLE_TOLERANCE,
     start, stop = crossings[first], crossings[first + periods]
     return Window(freq=periods / (stop - start), start=float(start), stop=float(stop),
                   periods=periods, amplitude=float(amplitudes[first]))
+
+
+# CLOCK
+def phases(starts, ends):
+    """(start, end) from each crossing of starts to the next crossing of ends."""
+    pairs = []
+    for start in starts:
+        later = ends[ends > start]
+        if len(later):
+            pairs.append((float(start), float(later[0])))
+    return pairs
+
+
+def phase_level(time, signal, phase):
+    """Mean of signal over the middle half of a phase, clear of both edges."""
+    start, end = phase
+    return time_mean(time, signal, start + 0.25 * (end - start), start + 0.75 * (end - start))
+
+
+def spectral_frequency(time, signal, start, stop):
+    """Largest bin above DC of the Hann-windowed signal over start to stop, interpolated.
+
+    The simulator's steps are not uniform, so the signal is first resampled onto an even
+    grid spanning exactly the window.
+    """
+    count = max(int(np.count_nonzero((time >= start) & (time <= stop))), FFT_MIN_POINTS)
+    grid = start + (stop - start) * np.arange(count) / count
+    samples = np.interp(grid, time, signal)
+    magnitude = np.abs(np.fft.rfft((samples - samples.mean()) * np.hanning(count + 1)[:-1]))
+    peak = int(np.argmax(magnitude[1:])) + 1
+    offset = 0.0
+    if peak + 1 < len(magnitude):
+        below, top, above = np.log(np.maximum(magnitude[peak - 1:peak + 2], 1e-300))
+        curvature = below - 2 * top + above
+        if curvature < 0:
+            offset = 0.5 * (below - above) / curvature
+    return (peak + offset) / (stop - start)
 
 
 # TAP PHASE
@@ -182,19 +240,101 @@ def tempco(folder, temps=TEMPCO_TEMPS, periods=TEMPCO_PERIODS, after=0.0):
     return freqs, box_coefficient(freqs, temps)
 
 
+# TRAN BENCH
+def tran(folder, after=KICK_END_DEFAULT, periods=TRAN_PERIODS, vdd=0.9):
+    """Clock, tap phase and supply figures of tran.txt over the settled window.
+
+    A stopped ring is read over the end of the run and a stopped clock over the window,
+    with failing figures in place of the ones they cannot give.
+    """
+    time, wave = read_waveform(Path(folder) / "tran.txt", TRAN_COLUMNS)
+    clk = wave["v(clk)"]
+    window = settled_window(time, wave["v(tap0)"] - wave["v(tap3)"], periods, after=after)
+    if window.freq:
+        start, stop = window.start, window.stop
+    else:
+        start, stop = max(float(time[0]), float(time[-1]) - STOPPED_TAIL), float(time[-1])
+    inside = (time >= start) & (time <= stop)
+
+    # CLOCK EDGES
+    rising = rising_crossings(time, clk, vdd / 2)
+    falling = rising_crossings(time, -clk, -vdd / 2)
+    rising = rising[(rising >= start) & (rising <= stop)]
+    falling = falling[(falling >= start) & (falling <= stop)]
+    high, low = phases(rising, falling), phases(falling, rising)
+    cycles = [(rise, fall, following) for (rise, fall), following in zip(high, rising[1:])
+              if fall < following]
+
+    # STOPPED FIGURES
+    supply = -wave["i(vdd)"] + wave["i(v.xreference.vsense)"]
+    figures = dict(
+        freq_mhz=0.0,
+        duty_pct=0.0 if time_mean(time, clk, start, stop) < vdd / 2 else 100.0,
+        clk_high_v=float(clk[inside].max()),
+        clk_low_v=float(clk[inside].min()),
+        fft_freq_mhz=0.0,
+        fft_error_pct=100.0,
+        phase_error_deg=STOPPED_PHASE_DEG,
+        idd_ua=1e6 * time_mean(time, supply, start, stop),
+        iref_headroom_v=vdd - float(wave["v(iref)"][inside].max()),
+    )
+    if not window.freq:
+        return figures
+    figures["phase_error_deg"] = phase_error(time, [wave[f"v(tap{index})"] for index in range(6)],
+                                             start, stop)
+
+    # RUNNING CLOCK
+    if cycles:
+        crossing = float((len(rising) - 1) / (rising[-1] - rising[0]))
+        spectral = float(spectral_frequency(time, clk, start, stop))
+        figures.update(
+            freq_mhz=crossing / 1e6,
+            duty_pct=100 * float(np.mean([(fall - rise) / (following - rise)
+                                          for rise, fall, following in cycles])),
+            clk_high_v=min(phase_level(time, clk, phase) for phase in high),
+            clk_low_v=max(phase_level(time, clk, phase) for phase in low),
+            fft_freq_mhz=spectral / 1e6,
+            fft_error_pct=100 * abs(spectral - crossing) / crossing,
+        )
+    return figures
+
+
+# GAIN BENCH
+def gain(folder):
+    """Magnitude at the lowest frequency of gain.txt, the AC ratio of a non-inverting stage."""
+    path = Path(folder) / "gain.txt"
+    frequency, wave = read_waveform(path, ("gain_real", "gain_imag"), min_rows=1, complex_scale=True)
+    lowest = int(np.argmin(frequency))
+    real, imag = float(wave["gain_real"][lowest]), float(wave["gain_imag"][lowest])
+    if real <= 0:
+        raise MeasureError(f"{path}: gain {real:.4g}{imag:+.4g}j at {frequency[lowest]:.4g} Hz "
+                           "has the wrong sense")
+    return {"stage_gain": math.hypot(real, imag)}
+
+
+USAGE = "usage: python3 -m goolip.measure tempco [KICK_S] | tran [KICK_S] | gain"
+
+
 def main(argv):
-    if len(argv) < 2 or argv[1] != "tempco":
-        raise SystemExit("usage: python3 -m goolip.measure tempco [KICK_S]")
+    command = argv[1] if len(argv) > 1 else None
+    if command not in ("tempco", "tran", "gain"):
+        raise SystemExit(USAGE)
     folder = os.environ.get("SIGNOFF_DIR") or "."
-    after = float(argv[2]) if len(argv) > 2 else 0.0
     try:
-        freqs, ppm = tempco(folder, after=after)
+        if command == "tempco":
+            freqs, ppm = tempco(folder, after=float(argv[2]) if len(argv) > 2 else 0.0)
+            figures = {f"freq_mhz_{temp}c": freq / 1e6 for temp, freq in freqs.items()}
+            figures["tc_ppm"] = ppm
+        elif command == "tran":
+            figures = tran(folder, after=float(argv[2]) if len(argv) > 2 else KICK_END_DEFAULT,
+                           vdd=float(os.environ.get("SIGNOFF_VDD") or 0.9))
+        else:
+            figures = gain(folder)
     except MeasureError as error:
-        print(f"tempco: {error}", file=sys.stderr)
+        print(f"{command}: {error}", file=sys.stderr)
         return 1
-    for temp, freq in freqs.items():
-        print(f"freq_mhz_{temp}c = {freq / 1e6:.6g}")
-    print(f"tc_ppm = {ppm:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

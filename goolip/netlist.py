@@ -77,7 +77,13 @@ def ring(sizes, generator, source="design/osc_sizes.toml"):
     """Ring core subcircuit: three stages, the replica, the mirror and the branch."""
     lines = [f"* ring: written by {generator} from {source}, do not edit",
              f".subckt ring {' '.join(RING_PORTS)}"]
+    lines += _core(sizes)
+    lines.append(".ends ring")
+    return "\n".join(lines) + "\n"
 
+
+def _core(sizes):
+    lines = []
     for number, ((in_p, in_n), (out_p, out_n)) in enumerate(STAGES, start=1):
         tail = f"tail{number}"
         lines.append(f"* STAGE {number}")
@@ -106,5 +112,85 @@ def ring(sizes, generator, source="design/osc_sizes.toml"):
         if clash:
             raise ValueError(f"branch {name} uses inner nodes {sorted(clash)}")
         lines += _instances(name.upper(), row, *nodes, _bulk(row))
-    lines.append(".ends ring")
+    return lines
+
+
+# OSCILLATOR
+OSC_PORTS = RING_PORTS[:-1] + ("clk", "vbn")
+BUFFER_NODES = {f"{name}{side}{number}" for name in ("o", "s", "m", "t") for side in "ab"
+                for number in (1, 2, 3)} | {"pa3", "pb3", "clock_n", "clock_p"} | {
+    f"gate_{node}" for node in ("up", "up_series", "down_series", "down_hold")}
+
+
+def _gain_stage(buffer, number, side, positive, negative):
+    """NMOS pair on a PMOS mirror, its output rising when positive rises above negative."""
+    mirror, tail, output = f"m{side}{number}", f"t{side}{number}", f"o{side}{number}"
+    name = f"B{side.upper()}{number}"
+    lines = _instances(f"{name}P", buffer["pair"], mirror, positive, tail, "vss")
+    lines += _instances(f"{name}N", buffer["pair"], output, negative, tail, "vss")
+    lines += _instances(f"{name}D", buffer["mirror_diode"], mirror, mirror, "vdd", "vdd")
+    lines += _instances(f"{name}O", buffer["mirror_output"], output, mirror, "vdd", "vdd")
+    lines += _instances(f"{name}T", buffer["tail"], tail, "vbn", "vss", "vss")
+    return lines
+
+
+def _inverter(buffer, name, source, drain, kind="inverter"):
+    return (_instances(f"{name}N", buffer[f"{kind}_n"], drain, source, "vss", "vss")
+            + _instances(f"{name}P", buffer[f"{kind}_p"], drain, source, "vdd", "vdd"))
+
+
+def _buffer(buffer):
+    lines = []
+    for number, ((_, _), (positive, negative)) in enumerate(STAGES, start=1):
+        lines.append(f"* BUFFER GAIN STAGES ON STAGE {number}"
+                     + ("" if number == 3 else ", LOAD COPIES"))
+        for side, (plus, minus) in (("a", (positive, negative)), ("b", (negative, positive))):
+            lines += _gain_stage(buffer, number, side, plus, minus)
+            lines += _inverter(buffer, f"BI{side.upper()}{number}", f"o{side}{number}",
+                               f"s{side}{number}")
+
+    # Both inputs of the C-element fall at the same crossing of tap2 above tap5, one through
+    # gain stage a and one inverter, the other through gain stage b and two. The output moves
+    # only when they agree, so each clock edge waits for the slower path of the two and the
+    # rising and falling edges see the same delay.
+    lines.append("* SECOND INVERTERS")
+    lines += _inverter(buffer, "BJA3", "sa3", "pa3")
+    lines += _inverter(buffer, "BJB3", "sb3", "pb3")
+
+    lines.append("* C-ELEMENT")
+    first, second, hold = "sa3", "pb3", "clock_p"
+    down = [("BC1", "clock_n", first, "gate_down_series"),
+            ("BC2", "gate_down_series", second, "vss"),
+            ("BC3", "clock_n", hold, "gate_down_hold"),
+            ("BC4", "gate_down_hold", first, "vss"),
+            ("BC5", "gate_down_hold", second, "vss")]
+    up = [("BC6", "gate_up", first, "vdd"),
+          ("BC7", "gate_up", second, "vdd"),
+          ("BC8", "clock_n", hold, "gate_up"),
+          ("BC9", "gate_up_series", first, "gate_up"),
+          ("BC10", "clock_n", second, "gate_up_series")]
+    for name, drain, gate, source in down:
+        lines += _instances(name, buffer["gate_n"], drain, gate, source, "vss")
+    for name, drain, gate, source in up:
+        lines += _instances(name, buffer["gate_p"], drain, gate, source, "vdd")
+    lines += _inverter(buffer, "BC11", "clock_n", "clock_p", kind="gate")
+
+    lines.append("* OUTPUT INVERTER")
+    lines += _inverter(buffer, "BO", "clock_p", "clk", kind="driver")
+    return lines
+
+
+def osc(sizes, generator, source="design/osc_sizes.toml"):
+    """Oscillator subcircuit: the ring core and the buffer that drives clk from stage 3."""
+    if "buffer" not in sizes:
+        raise ValueError("the size table has no buffer")
+    clash = {node for row in sizes["branch"].values()
+             for node in (row["drain"], row["gate"], row["source"])} & BUFFER_NODES
+    if clash:
+        raise ValueError(f"branch uses buffer nodes {sorted(clash)}")
+    lines = [f"* osc: written by {generator} from {source}, do not edit",
+             f".subckt osc {' '.join(OSC_PORTS)}"]
+    lines += _core(sizes)
+    lines += _buffer(sizes["buffer"])
+    lines.append(".ends osc")
     return "\n".join(lines) + "\n"

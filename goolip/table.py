@@ -38,6 +38,8 @@ def devices(path):
 ROLES = ("pair", "diode", "load", "replica_diode", "replica_load", "replica_sink",
          "mirror_input", "mirror_tail")
 OPTIONAL_ROLES = ("replica_cascode",)
+BUFFER_ROLES = ("pair", "mirror_diode", "mirror_output", "tail", "inverter_n", "inverter_p", "gate_n", "gate_p",
+                "driver_n", "driver_p")
 DEVICE_KEYS = {"device", "width", "length", "count"}
 BRANCH_KEYS = DEVICE_KEYS | {"drain", "gate", "source"}
 OPTIONAL_KEYS = {"series"}
@@ -67,7 +69,7 @@ def osc_sizes(path=None, text=None):
         data = tomllib.loads(text if text is not None else Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise TableError(f"{label}: {error}") from None
-    unknown = set(data) - set(ROLES) - set(OPTIONAL_ROLES) - {"branch"}
+    unknown = set(data) - set(ROLES) - set(OPTIONAL_ROLES) - {"branch", "buffer"}
     missing = set(ROLES) - set(data)
     if unknown or missing:
         raise TableError(f"{label}: unknown roles {sorted(unknown)} or missing {sorted(missing)}")
@@ -78,4 +80,14 @@ def osc_sizes(path=None, text=None):
         raise TableError(f"{label}: branch is not a table")
     sizes["branch"] = {name: _device_row(label, f"branch.{name}", row, BRANCH_KEYS)
                        for name, row in branch.items()}
+    if "buffer" in data:
+        buffer = data["buffer"]
+        if not isinstance(buffer, dict):
+            raise TableError(f"{label}: buffer is not a table")
+        unknown, missing = set(buffer) - set(BUFFER_ROLES), set(BUFFER_ROLES) - set(buffer)
+        if unknown or missing:
+            raise TableError(f"{label}: buffer has unknown roles {sorted(unknown)} "
+                             f"or lacks {sorted(missing)}")
+        sizes["buffer"] = {role: _device_row(label, f"buffer.{role}", buffer[role], DEVICE_KEYS)
+                           for role in BUFFER_ROLES}
     return sizes

@@ -13,6 +13,7 @@ def main(source, folder):
     folder.mkdir(parents=True, exist_ok=True)
     sizes = table.osc_sizes(source)
     (folder / "ring.spice").write_text(netlist.ring(sizes, generator="netlist/osc.py"))
+    (folder / "osc.spice").write_text(netlist.osc(sizes, generator="netlist/osc.py"))
 
 
 if __name__ == "__main__":

@@ -211,3 +211,199 @@ def test_phase_needs_six_crossing_taps():
         measure.phase_error(time, taps, 1e-6, 3e-6)
     with pytest.raises(measure.MeasureError, match="no samples"):
         measure.phase_error(time, six_taps(5e6)[1], 5e-6, 6e-6)
+
+
+# TRAN BENCH
+RING = 6.5e6
+
+
+def square(time, duty=0.5, high=0.9, low=0.0, rise=2e-9, fall=2e-9, weak=None, delay=20e-9):
+    """A clk locked to the ring; with weak, every other pulse tops out at weak."""
+    period = 1 / RING
+    count = np.floor((time - delay) / period)
+    corners = [0, rise, duty * period, duty * period + fall, period]
+    clk = np.interp(time - delay - count * period, corners, [low, high, high, low, low])
+    if weak is not None:
+        clk = np.where(count % 2 == 1, low + (clk - low) * (weak - low) / (high - low), clk)
+    return clk
+
+
+def clock_corners(stop, duty=0.5, rise=2e-9, fall=2e-9, delay=20e-9, **_):
+    period = 1 / RING
+    starts = delay + period * np.arange(-1, stop * RING + 1)
+    return np.concatenate([starts + offset for offset in (0, rise, duty * period, duty * period + fall)])
+
+
+def write_tran(folder, clock=None, lags=None, swing=0.2, growth=0.0, idd=-0.9e-6,
+               reference=0.15e-6, iref=None, stop=3e-6, drop=None):
+    """tran.txt in the wrdata layout, sampled 1 ns apart and at every clk corner."""
+    clock = clock or {}
+    time = np.concatenate([np.arange(0, stop, 1e-9), clock_corners(stop, **clock)])
+    time = np.unique(np.round(time[(time >= 0) & (time < stop)], 15))
+    lags = lags or [60 * index for index in range(6)]
+    envelope = swing * (1 + growth * time)
+    columns = {"v(clk)": square(time, **clock)}
+    for index, lag in enumerate(lags):
+        columns[f"v(tap{index})"] = 0.45 + envelope * np.sin(2 * np.pi * RING * time - np.deg2rad(lag))
+    columns["i(vdd)"] = np.full_like(time, idd)
+    columns["i(v.xreference.vsense)"] = np.full_like(time, reference)
+    columns["v(iref)"] = iref(time) if iref else np.full_like(time, 0.6)
+    columns.pop(drop, None)
+    np.savetxt(folder / "tran.txt", np.column_stack([time, *columns.values()]), fmt="% .12e",
+               header=" ".join(["time", *columns]), comments=" ")
+    return folder
+
+
+@pytest.mark.parametrize("shift, low, high", [(2.9, 2.85, 2.95), (3.1, 3.0, 3.15)])
+def test_tran_phase_just_inside_and_past_3_degrees(tmp_path, shift, low, high):
+    lags = [0, 60 + shift, 120, 180, 240, 300]
+    assert low < measure.tran(write_tran(tmp_path, lags=lags))["phase_error_deg"] < high
+
+
+@pytest.mark.parametrize("first, second", [(1.5, 3.2), (3.2, 1.5)])
+def test_tran_phase_worst_in_both_orders(tmp_path, first, second):
+    lags = [0, 60 + first, 120, 180, 240 + second, 300]
+    assert measure.tran(write_tran(tmp_path, lags=lags))["phase_error_deg"] == pytest.approx(3.2, abs=0.05)
+
+
+@pytest.mark.parametrize("duty", [45, 55, 39.9])
+def test_tran_duty(tmp_path, duty):
+    figures = measure.tran(write_tran(tmp_path, clock={"duty": duty / 100}))
+    assert figures["duty_pct"] == pytest.approx(duty, abs=0.01)
+    assert (figures["duty_pct"] < 40) is (duty < 40)
+
+
+@pytest.mark.parametrize("high, low", [(0.80, 0.095), (0.9, 0.0)])
+def test_tran_clock_levels(tmp_path, high, low):
+    figures = measure.tran(write_tran(tmp_path, clock={"high": high, "low": low}))
+    assert figures["clk_high_v"] == pytest.approx(high, abs=1e-6)
+    assert figures["clk_low_v"] == pytest.approx(low, abs=1e-6)
+    assert (figures["clk_high_v"] < 0.81, figures["clk_low_v"] > 0.09) == (high < 0.81, low > 0.09)
+
+
+def test_tran_slow_rising_edge_lowers_the_high_level(tmp_path):
+    rise, fall, period = 40e-9, 2e-9, 1 / RING
+    figures = measure.tran(write_tran(tmp_path, clock={"rise": rise}))
+    # the middle half of the high phase still holds the end of the ramp
+    width = 0.5 * period + fall / 2 - rise / 2
+    start, stop = rise / 2 + 0.25 * width, rise / 2 + 0.75 * width
+    ramp = 0.9 * (rise - start) * (start / rise + 1) / 2
+    assert figures["clk_high_v"] == pytest.approx((ramp + 0.9 * (stop - rise)) / (stop - start), abs=1e-6)
+    assert figures["clk_high_v"] < 0.9 - 0.005
+
+
+def test_tran_clock_that_never_crosses(tmp_path):
+    figures = measure.tran(write_tran(tmp_path, clock={"high": 0.35, "low": 0.25}))
+    assert (figures["clk_high_v"], figures["clk_low_v"]) == pytest.approx((0.35, 0.25), abs=1e-6)
+    assert (figures["freq_mhz"], figures["duty_pct"], figures["fft_error_pct"]) == (0, 0, 100)
+    assert figures["phase_error_deg"] == pytest.approx(0, abs=0.05)
+
+
+def test_tran_frequency_by_crossings_and_spectrum(tmp_path):
+    figures = measure.tran(write_tran(tmp_path))
+    assert figures["freq_mhz"] == pytest.approx(RING / 1e6, rel=1e-4)
+    assert figures["fft_freq_mhz"] == pytest.approx(figures["freq_mhz"], rel=1e-3)
+    assert figures["fft_error_pct"] < 0.1
+
+
+def test_tran_spectrum_catches_missed_edges(tmp_path):
+    # every other pulse stays below vdd/2, so the crossings count half the clock
+    figures = measure.tran(write_tran(tmp_path, clock={"weak": 0.44}))
+    assert figures["freq_mhz"] == pytest.approx(RING / 2e6, rel=1e-3)
+    assert figures["fft_freq_mhz"] == pytest.approx(RING / 1e6, rel=1e-3)
+    assert figures["fft_error_pct"] > 50
+
+
+def test_tran_supply_and_headroom_by_hand(tmp_path):
+    def ripple(time):
+        return 0.6 + 0.01 * np.sin(2 * np.pi * RING * time)
+
+    figures = measure.tran(write_tran(tmp_path, idd=-0.9e-6, reference=0.15e-6, iref=ripple))
+    assert figures["idd_ua"] == pytest.approx(0.9 + 0.15, rel=1e-9)
+    assert figures["iref_headroom_v"] == pytest.approx(0.9 - 0.61, abs=1e-5)
+
+
+def test_tran_stopped_ring_prints_failing_figures(tmp_path, monkeypatch, capsys):
+    write_tran(tmp_path, swing=0.0, clock={"high": 0.9, "low": 0.9}, idd=-0.5e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "tran"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert {name: float(value) for name, value in printed.items()} == pytest.approx(dict(
+        freq_mhz=0, duty_pct=100, clk_high_v=0.9, clk_low_v=0.9, fft_freq_mhz=0, fft_error_pct=100,
+        phase_error_deg=60, idd_ua=0.65, iref_headroom_v=0.3))
+
+
+def test_tran_main_reads_the_supply(tmp_path, monkeypatch, capsys):
+    write_tran(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.0")
+    assert measure.main(["measure", "tran", "1e-7"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(printed) == ["freq_mhz", "duty_pct", "clk_high_v", "clk_low_v", "fft_freq_mhz",
+                             "fft_error_pct", "phase_error_deg", "idd_ua", "iref_headroom_v"]
+    assert float(printed["iref_headroom_v"]) == pytest.approx(0.4)
+
+
+def garble(folder):
+    path = folder / "tran.txt"
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("build, message", [
+    (lambda folder: write_tran(folder, drop="v(clk)"), "no column"),
+    (lambda folder: garble(write_tran(folder)), "could not convert"),
+    (lambda folder: None, "No such file"),
+    (lambda folder: write_tran(folder, swing=0.05, growth=1e6), "never settled"),
+])
+def test_tran_bad_run_fails(tmp_path, monkeypatch, capsys, build, message):
+    build(tmp_path)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.tran(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "tran"]) == 1
+    assert capsys.readouterr().err.startswith("tran: ")
+
+
+# GAIN BENCH
+def gain_text(rows, complex_scale=False):
+    lines = [" frequency gain_real gain_imag"]
+    for frequency, value in rows:
+        scale = f"{frequency:.8e} 0.00000000e+00" if complex_scale else f"{frequency:.8e}"
+        lines.append(f" {scale} {value.real:.8e} {value.imag:.8e}")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("complex_scale", [False, True])
+def test_gain_in_both_layouts(tmp_path, complex_scale):
+    write(tmp_path / "gain.txt", gain_text([(1.0, 3.0 + 0j), (1e6, 2.0 - 1j)], complex_scale))
+    assert measure.gain(tmp_path)["stage_gain"] == pytest.approx(3.0, rel=1e-9)
+
+
+def test_gain_just_under_the_floor(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "gain.txt", gain_text([(1.0, 2.49 * np.exp(0.01j)), (1e3, 2.4 - 0.1j)]))
+    assert measure.gain(tmp_path)["stage_gain"] == pytest.approx(2.49, rel=1e-9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "gain"]) == 0
+    assert capsys.readouterr().out == "stage_gain = 2.49\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    (gain_text([(1.0, -3.0 + 0.1j), (1e3, -2.9 + 0j)]), "wrong sense"),
+    (" frequency gain_real\n 1 3\n", "no column"),
+    (" frequency gain_real gain_imag\n 1 nan 0\n", "not finite"),
+    (" frequency gain_real gain_imag\n", "no data"),
+    (" frequency gain_real gain_imag\n 1 0 3 0 0\n", "rows do not match"),
+])
+def test_gain_bad_file_fails(tmp_path, monkeypatch, text, message):
+    write(tmp_path / "gain.txt", text)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.gain(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "gain"]) == 1
+
+
+def test_gain_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="gain.txt"):
+        measure.gain(tmp_path)

@@ -111,3 +111,67 @@ def test_replica_cascode():
     assert instances(text, "MCR")[0].split()[1:5] == ["vbp", "vbn", "sr", "vss"]
     assert instances(text, "MSR")[0].split()[1:5] == ["sr", "vbn", "vss", "vss"]
     assert not instances(ring_text(), "MCR")
+
+
+# OSCILLATOR
+BUFFER = (CASES / "buffer_sample.toml").read_text()
+
+
+def osc_text(text=SAMPLE + "\n" + BUFFER):
+    return netlist.osc(table.osc_sizes(text=text), generator="test")
+
+
+def nodes(text, label):
+    line = next(line for line in text.splitlines() if line.startswith(f"X{label}_1 "))
+    return line.split()[1:5]
+
+
+def test_osc_ports_and_core():
+    text = osc_text()
+    assert ".subckt osc vdd vss iref tap0 tap1 tap2 tap3 tap4 tap5 clk vbn" in text
+    assert text.rstrip().endswith(".ends osc")
+    core = [line for line in ring_text().splitlines() if line.startswith("X")]
+    body = [line for line in text.splitlines() if line.startswith("X")]
+    assert body[:len(core)] == core
+
+
+def test_every_tap_sees_the_same_buffer_input():
+    text = osc_text()
+    gates = {}
+    for line in text.splitlines():
+        if re.match(r"XB[AB]\d[PN]_1 ", line):
+            gates.setdefault(line.split()[2], []).append(line.split()[5])
+    assert sorted(gates) == [f"tap{index}" for index in range(6)]
+    assert all(models == ["sky130_fd_pr__nfet_01v8"] * 2 for models in gates.values())
+
+
+def test_clock_edges_come_from_both_gain_stages_of_stage_three():
+    text = osc_text()
+    assert nodes(text, "BA3P")[:2] == ["ma3", "tap2"] and nodes(text, "BA3N")[:2] == ["oa3", "tap5"]
+    assert nodes(text, "BB3P")[:2] == ["mb3", "tap5"] and nodes(text, "BB3N")[:2] == ["ob3", "tap2"]
+    # one path through one inverter, the other through two, into the C-element
+    assert nodes(text, "BC1")[1] == "sa3" and nodes(text, "BC2")[1] == "pb3"
+    assert nodes(text, "BJB3N")[:2] == ["pb3", "sb3"]
+    assert nodes(text, "BC3")[1] == "clock_p" and nodes(text, "BC8")[1] == "clock_p"
+    assert nodes(text, "BON")[:2] == ["clk", "clock_p"]
+
+
+def test_driver_follows_the_table():
+    line = next(line for line in osc_text().splitlines() if line.startswith("XBON_1 "))
+    assert "W=0.84 L=0.15" in line
+
+
+def test_osc_has_no_multiplier():
+    for line in osc_text().splitlines():
+        if line.startswith("X"):
+            assert not re.search(r"\bm\s*=", line, re.I)
+
+
+@pytest.mark.parametrize("text, message", [
+    (SAMPLE, "no buffer"),
+    (SAMPLE + "\n" + BUFFER.replace("[buffer.tail]", "[buffer.tails]"), "buffer has unknown roles"),
+    (SAMPLE + "\n" + BUFFER.replace("length = 4", "length = -4", 1), "length"),
+])
+def test_garbled_buffer_fails(text, message):
+    with pytest.raises((table.TableError, ValueError), match=message):
+        osc_text(text)

@@ -1,0 +1,29 @@
+goolip tran bench: oscillator from a supply ramp
+
+* SUPPLIES
+* The block's supply ramps in 1 us. The bias nodes then take up to about 16 us to settle at ss and
+* 0 C, so the kick comes after that and the window opens once the amplitude has settled.
+vdd vdd 0 pwl(0 0 1u {vdd})
+vreference reference 0 0.9
+vload load 0 0.9
+
+* OSCILLATOR WITH ITS REFERENCE AND LOADS
+xreference iref reference reference_mirror
+xdut vdd 0 iref tap0 tap1 tap2 tap3 tap4 tap5 clk vbn osc
+cclk clk 0 40f
+xslices1 tap0 tap3 load vbn slice_load
+xslices2 tap1 tap4 load vbn slice_load
+xslices3 tap2 tap5 load vbn slice_load
+
+* KICK
+ikick 0 tap0 pwl(0 0 20u 0 20.005u 20n 20.025u 20n 20.03u 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1n 26u 0 1n
+wrdata tran.txt v(clk) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) i(vdd) i(v.xreference.vsense) v(iref)
+.endc
+
+.end
