@@ -9,12 +9,11 @@ the architecture lists 14 findings, and the architecture note now carries a fix
 for each. The table below gives every finding's failing case, its severity as
 the review grades it, the fix, and the test or run that covers it.
 
-Most findings are not covered by a test yet, because the parts they concern
-are not built. For those the last column names the part that will bring the
-covering bench or run, and the key of the row that stays open in
-``signoff/pending`` until then. The tempco bench on the ring core's schematic
-now covers findings 7 and 8 for its own runs, and the rows it measures. The
-parts are:
+Where a finding's part is not built, the last column names the part that
+brings the covering bench or run, and the key of the row that stays open in
+``signoff/pending`` until then. The oscillator schematic (``cells/osc.spice``)
+and its tempco, tran, gain and mc benches now cover findings 4 to 8, 12, 16 and
+22 to 25 on the schematic. The parts are:
 
 - part 1, the sizing code and the oscillator schematic with its schematic
   benches (gain bench at the 15 corner and temperature points, headroom
@@ -44,8 +43,8 @@ Findings
      - serious
      - MP's gate is driven from a replica half-stage, so k becomes a size
        ratio.
-     - Part 1 gain bench at all 15 points and in Monte Carlo,
-       ``goolip:row:stage_gain``
+     - Gain bench at all 15 points, row ``stage_gain``: 4.68 to 46.8 on the
+       schematic (run: ``signoff run signoff/osc.toml`` at commit 5ee77ae). Not yet in Monte Carlo
    * - 2
      - Stack does not fit in 0.9 V
      - The tail node sits at vdd − VgsN − VsdP − VgsD, and with body effect
@@ -77,9 +76,9 @@ Findings
      - serious
      - Every bench feeds iref through a pfet mirror from its own 0.9 V
        supply, and the branch is rearranged if the headroom row fails.
-     - ``goolip:row:iref_headroom`` (vdd − v(iref) ≥ 0.15 V at every corner
-       and temperature). The ring core's pin keeps 0.49 V or more at tt, ss
-       and ff over 0 to 120 °C in ``doc/studies/compensation_structure.rst``
+     - Row ``iref_headroom`` (vdd − v(iref) ≥ 0.15 V) in the tran bench at
+       every corner and at 0, 27 and 120 °C: at least 0.470 V on the
+       schematic (run: ``signoff run signoff/osc.toml`` at commit 5ee77ae)
    * - 5
      - Kit mc section has no threshold spread
      - ``sw_vth0_*_mc`` is fixed at 0 and mismatch is off in that section,
@@ -89,7 +88,9 @@ Findings
      - The mc command bench draws ``sw_vth0_*_mc`` per seed with agauss from
        the kit's statistics sigmas (6 mV nfet_01v8_lvt, 23 mV pfet_01v8_lvt)
        with mismatch on, and the datasheet lists the varied terms.
-     - mc command bench, ``osc:spec:freq_spread``
+     - mc command bench (``benches/mc.py``, tests in ``tests/test_mc.py``),
+       ``osc:spec:freq_spread``. The kit adds the pfet_01v8_lvt term twice,
+       so its drawn sigma acts about twice over (``doc/osc.rst``)
    * - 6
      - Duty cycle leaves 40 to 60% at sf and fs
      - Size factors of 4.15 (nfet_01v8) and 4.58 (pfet_01v8) on delvto move
@@ -98,8 +99,9 @@ Findings
      - serious
      - Both clock edges come from matched differential crossings (a latch set
        and reset by two swapped gain stages, or one regenerative stage).
-     - ``osc:spec:duty_cycle`` at all corners, from the part 1 schematic
-       benches
+     - Buffer of ``cells/osc.spice``: two swapped gain stages into a
+       C-element. ``osc:spec:duty_cycle`` at 15 points: 46.5 to 58.3% where
+       the halves' lock allows, 39.2% at ss 27 °C (run: ``signoff run signoff/osc.toml`` at commit 5ee77ae)
    * - 7
      - A stopped ring voids the run
      - With stage 2's outputs shorted every .meas on clk fails, so the
@@ -110,8 +112,9 @@ Findings
        with period measures under may_fail and each tempco frequency printed.
      - Tempco bench: the post script prints freq_mhz = 0 and each
        temperature's frequency (``goolip.measure``, tests in
-       ``tests/test_measure.py``). Tran bench zero-crossing rule (part 1),
-       ``goolip:fault:outputs_shorted_freq``
+       ``tests/test_measure.py``). The tran and mc benches print every figure
+       for a stopped ring or a stopped clk, with failing values.
+       ``goolip:fault:outputs_shorted_freq`` (part 3)
    * - 8
      - Symmetric netlist starts from round-off
      - At the gain floor of 2.5 the envelope grows about 2.07 times a period,
@@ -124,7 +127,8 @@ Findings
      - Tempco bench settle rule in ``goolip.measure.settled_window``
        (tests in ``tests/test_measure.py``). The bench starts from the
        operating point at full supply rather than a ramp (``doc/osc.rst``).
-       Tran bench settling rule (part 1), ``goolip:row:stage_gain``
+       The tran bench ramps the supply, kicks tap0 at 20 µs and applies the
+       same rule; the gain bench holds the gain floor
    * - 9
      - Frequency budget used the wrong current
      - A rising tap is charged by its own branch. Eq. 14 with I_T/2 = 35 nA
@@ -161,8 +165,9 @@ Findings
        signoff fails a figure that meets a lone max only by being negative.
      - minor
      - The bench prints ``-mean(i(vdd))``.
-     - Part 1 tran bench prints the supply current as a positive number,
-       ``osc:spec:supply_current``
+     - The tran bench's post script prints the supply current as a positive
+       number (``goolip.measure.tran``), ``osc:spec:supply_current``: at most
+       1.190 µA, at ff (run: ``signoff run signoff/osc.toml`` at commit 5ee77ae)
    * - 13
      - Removing one bias tap may change no net
      - Magic joins all p+ taps and guard rings into one substrate node, and
@@ -240,9 +245,11 @@ The rules that follow from both are in ``doc/osc.rst``.
      - The port table gives a maximum clk load, every transient bench fits
        it, and project rows hold the clk high and low levels at every corner
        at 0, 27 and 120 °C.
-     - Study in ``doc/studies/clk_load.rst``, rule in ``doc/osc.rst``,
-       ``goolip:case:clk_load``, ``goolip:row:clk_high`` and
-       ``goolip:row:clk_low`` until part 1 brings the tran bench
+     - Study in ``doc/studies/clk_load.rst``, rule in ``doc/osc.rst``. The
+       tran, gain and mc benches load clk with 40 fF, and rows ``clk_high``
+       and ``clk_low`` read 0.900 V and at most 0.4 mV at all 15 points on
+       the schematic (run: ``signoff run signoff/osc.toml`` at commit
+       5ee77ae)
 
 Review of the compensation structure
 ------------------------------------
@@ -339,7 +346,7 @@ reviewer's other figures were read and not rerun.
      - minor
      - None needed in this part. The note limits the cancellation claim to
        tt, ss and ff, and the tran bench runs all five corners.
-     - Tran bench at sf and fs (part 1)
+     - Tran bench at sf and fs (run: ``signoff run signoff/osc.toml`` at commit 5ee77ae)
    * - 23
      - Start-up from a supply ramp is slow
      - From a 2 µs supply ramp the first full cycle comes 15.6 µs after the
@@ -348,14 +355,15 @@ reviewer's other figures were read and not rerun.
      - minor
      - None needed: the specification sets no start-up time. The note gives
        both figures; the tran bench starts from a ramp.
-     - Tran bench settle rule (part 1)
+     - Tran bench: supply ramp, kick at 20 µs, settle rule. The ring ran at
+       all 15 points of commit 5ee77ae
    * - 24
      - MI1 drops more than the note said
      - At ss and 0 °C MI1 drops 11.2 mV; the note said under 10 mV.
      - minor
      - The note now gives 11.2 mV. The iref pin keeps more than 0.47 V to
        vdd.
-     - ``goolip:row:iref_headroom`` with the tran bench
+     - Row ``iref_headroom``: at least 0.470 V (run: ``signoff run signoff/osc.toml`` at commit 5ee77ae)
    * - 25
      - Mismatch of the replica moves the frequency
      - 3-sigma offsets move f by −11.4% (MSR) and +9.2% (MPR); with the
@@ -364,7 +372,8 @@ reviewer's other figures were read and not rerun.
      - minor
      - None yet; the replica is resized with finding 17 and the mc bench
        measures the spread.
-     - mc bench, ``osc:spec:freq_spread``
+     - mc bench, ``osc:spec:freq_spread`` (0.237 with two stopped clocks,
+       see ``doc/osc.rst``)
 
 The reviewer also ran cases that held: the iref pin keeps at least 0.470 V to
 vdd at every corner and temperature, the ring starts from the bench's kick at all

@@ -7,14 +7,17 @@ loaded on each side by a diode-connected nfet_01v8_lvt from vdd to node x and a 
 pfet_01v8_lvt from x to the output, with its gate on vbp. A replica half-stage sets
 vbp. Two diodes beside the mirror input take a share of iref that grows with
 temperature, so that the mirror current falls as the ring would otherwise speed up. A
-buffer will take both clock edges from matched differential crossings of stage 3.
+buffer takes both clock edges from the crossings of stage 3's two outputs and drives a
+rail-to-rail clk.
 
-The ring core is built as a schematic, ``cells/ring.spice``, which ``netlist/osc.py``
-writes from ``design/osc_sizes.toml``. The tempco bench measures it on the schematic,
-where it does not yet hold the row (see Lock of the two halves).
-The buffer and the osc cell follow in the next part-1 issue, and the layout in part 3.
-The structure was chosen among three candidates in
-``doc/studies/compensation_structure.rst``.
+Two schematics are written by ``netlist/osc.py`` from ``design/osc_sizes.toml``: the
+ring core (``cells/ring.spice``), which the tempco bench measures, and the oscillator
+(``cells/osc.spice``), which is the ring core with the buffer and which the tran, gain
+and mc benches measure. Neither is laid out yet (part 3). On the schematic the
+oscillator meets the frequency, supply, clk level, headroom, gain and FFT rows, and
+misses the tempco, tap phase, duty and spread rows, mostly because the two halves of
+the ring do not lock (see Lock of the two halves). The structure was chosen among
+three candidates in ``doc/studies/compensation_structure.rst``.
 
 Ports
 -----
@@ -66,8 +69,8 @@ Ring core
      - pair, drain at the output, source on the stage tail
    * - MN
      - nfet_01v8_lvt
-     - 4/1
-     - 80 per side
+     - 20/1
+     - 16 per side
      - drain and gate at vdd, source and isolated p-well at x
    * - MP
      - pfet_01v8_lvt
@@ -76,8 +79,8 @@ Ring core
      - source and n-well at x, gate at vbp, drain at the output
    * - MNR
      - nfet_01v8_lvt
-     - 4/1
-     - 13
+     - 13/1
+     - 4
      - replica diode from vdd to xr, p-well at xr
    * - MPR
      - pfet_01v8_lvt
@@ -115,6 +118,75 @@ Ring core
      - 4 strings of 4 in series
      - diode at vbn
 
+MN and MNR are drawn as 16 units of 20 µm and 4 units of 13 µm. Until commit 5ee77ae
+they were 80 and 13 units of 4 µm, with the same widths and ratio. The fewer units cut
+the ring core from 576 to 192 devices and the tempco bench's time about threefold.
+
+Buffer
+------
+
+The buffer turns the crossings of tap2 and tap5 into clk. It is made of two identical
+gain stages with their inputs swapped, a C-element and an output inverter:
+
+* Gain stage a is an nfet_01v8 pair on tap2 and tap5 with a pfet_01v8_lvt mirror load
+  and an nfet_01v8_lvt tail on vbn. Its output oa3 rises when tap2 rises above tap5.
+  Gain stage b has its inputs swapped, so ob3 rises at the opposite crossing.
+* oa3 drives one inverter (sa3). ob3 drives two (sb3, then pb3). At the crossing where
+  tap2 rises above tap5, sa3 and pb3 both fall.
+* The C-element (majority form, static) moves only when its two inputs agree. clk rises
+  when the slower of the two paths has fallen and falls when the slower has risen
+  again. The two paths are identical, so each edge waits for the same path delay, and
+  the duty of clk follows the differential duty of stage 3 to within one inverter
+  delay. An inverter trip point sets no edge.
+* The output inverter drives clk.
+
+Stages 1 and 2 carry copies of both gain stages and of their first inverters, whose
+outputs are left open, so every tap sees one input device of each gain stage with the
+same drain swing.
+
+.. list-table:: Buffer devices of ``design/osc_sizes.toml``
+   :header-rows: 1
+
+   * - role
+     - device
+     - W/L (µm)
+     - count
+   * - pair
+     - nfet_01v8
+     - 0.42/0.5
+     - 1 a side, two gain stages on every ring stage
+   * - mirror_diode, mirror_output
+     - pfet_01v8_lvt
+     - 0.42/1
+     - 1 each
+   * - tail
+     - nfet_01v8_lvt
+     - 3.5/4
+     - 1 per gain stage
+   * - inverter_n, inverter_p
+     - nfet_01v8, pfet_01v8
+     - 0.42/0.15
+     - 1 each
+   * - gate_n, gate_p (C-element and its inverter)
+     - nfet_01v8, pfet_01v8
+     - 0.42/0.15
+     - 6 each
+   * - driver_n, driver_p
+     - nfet_01v8, pfet_01v8
+     - 0.63/0.15, 2.52/0.15
+     - 1 each
+
+The gain stage's output falls more slowly than it rises, because its mirror turns off
+slowly in weak inversion. A NAND latch set and reset by the two paths therefore
+depends on which path lets go first, and where the halves lock it gave 24 to 50% duty
+against stage 3's 50% (``doc/studies/buffer.rst``). The mirror devices are small
+(0.42/1) so that the mirror node recovers within an edge, and long so that they leak
+little at ff and fs. The regular-threshold pair keeps the gain stage's low level
+lower where the taps sit high. The 3.5/4 tail (about 24 nA at tt and 27 °C) keeps the
+supply row at ff and 27 °C. The margin between the gain stage's low level and the
+first inverter's threshold is thin at fs and 120 °C and under mismatch (see Monte
+Carlo), and stays open.
+
 Lock of the two halves
 ----------------------
 
@@ -125,7 +197,9 @@ only through the common tail nodes. They settle at a phase that depends on the
 corner and the temperature, not at 180°: at tt and 27 °C the worst tap spacing is
 51° from 60°, at ss and 0 °C 62°, and only at ff and 120 °C, where the tails
 limit, 0.5° (run: ``make -C study/compensation_structure lock`` at commit
-52e7a2d, probe ``base_design``). The halves lock where a stage's common-mode gain
+52e7a2d, probe ``base_design``). The tran bench of the oscillator gives 34 to 68°
+at every point except ff and 120 °C (1.6°) and fs at 0 and 120 °C (4.6° and 0.6°)
+(run: ``signoff run signoff/osc.toml`` at commit 5ee77ae). The halves lock where a stage's common-mode gain
 at the balanced point is under 2, which holds only at 120 °C at tt and ff (gain
 probe, same run). The specification allows 3°. The frequency also
 jumps where the halves change their lock state, which is what now breaks the
@@ -320,9 +394,9 @@ Tempco bench
 
 ``benches/tempco.spice`` runs the ring core at 0, 20, 27, 40, 60, 80, 100 and 120 °C
 in one ngspice process per corner. iref comes from a pfet_01v8_lvt mirror (4/8) on its
-own 0.9 V supply, and each stage's two taps drive one buffer-input pair and two
-interpolator-slice input pairs (``benches/bench_cells.spice``). The tails of these
-pairs are nfet_01v8_lvt mirror devices on the ring's vbn, as they will be in use
+own 0.9 V supply, and each stage's two taps drive one input device of each of the
+buffer's two gain stages and two interpolator-slice input pairs
+(``benches/bench_cells.spice``). The tails of these pairs are nfet_01v8_lvt mirror devices on the ring's vbn, as they will be in use
 (design review, finding 18), and every device of the ring carries the junction areas
 and perimeters of its drawn fingers (finding 20). A 20 nA, 20 ns kick into tap0 at
 55 ns starts the ring. The post script (``python3 -m goolip.measure tempco``) takes
@@ -332,7 +406,7 @@ run when no such window fits in the 8 µs transient. A ring whose last period sw
 less than 20 mV prints freq_mhz = 0, and then tc_ppm is computed with that zero, or
 set to 10⁶ when the ring stops at 27 °C.
 
-.. list-table:: Tempco bench on the schematic (run: ``signoff sim signoff/osc.toml tempco --schematic`` at commit 36b9f68), f in MHz
+.. list-table:: Tempco bench on the schematic (run: ``signoff run signoff/osc.toml`` at commit 5ee77ae), f in MHz
    :header-rows: 1
 
    * - corner
@@ -346,49 +420,199 @@ set to 10⁶ when the ring stops at 27 °C.
      - 120 °C
      - tc_ppm
    * - tt
-     - 6.431
-     - 6.464
-     - 6.461
-     - 6.502
-     - 6.493
-     - 6.236
-     - 5.909
-     - 5.828
-     - 870.1
+     - 6.259
+     - 6.272
+     - 6.281
+     - 6.323
+     - 6.311
+     - 6.243
+     - 5.795
+     - 5.698
+     - 830.0
    * - ss
-     - 5.805
-     - 5.930
-     - 5.928
-     - 5.949
-     - 5.922
-     - 5.924
-     - 5.895
-     - 5.638
-     - 438.3
+     - 5.664
+     - 5.754
+     - 5.773
+     - 5.773
+     - 5.739
+     - 5.748
+     - 5.702
+     - 5.452
+     - 463.3
    * - ff
-     - 7.106
-     - 7.149
-     - 7.157
-     - 7.151
-     - 6.571
-     - 6.567
-     - 6.567
-     - 6.597
-     - 687.2
+     - 6.930
+     - 6.966
+     - 6.967
+     - 6.750
+     - 6.487
+     - 6.448
+     - 6.409
+     - 6.443
+     - 666.8
 
 The row allows 600 ppm/°C: it is met at ss and missed at tt and ff, and the
-stretch row's 250 ppm/°C is missed at all three. The steps, 8% at ff between 40 and
-60 °C and 4 to 5% at tt between 60 and 100 °C, are where the two halves of the ring
+stretch row's 250 ppm/°C is missed at all three. The steps, 7% at tt between 80 and
+100 °C and 7% at ff between 27 and 60 °C, are where the two halves of the ring
 change their lock state, and they set the figure. Between the steps the frequency
-moves by less than 1%. The first bench, with ideal tails under the tap loads and no
-junction areas, gave 72.7, 225.6 and 298.8 ppm/°C (commit 27be995) and hid both.
+moves by about 1%. At commit 36b9f68, with 80 units of MN and the previous buffer
+input in the tap load, the bench gave 870.1, 438.3 and 687.2 ppm/°C. The first
+bench, with ideal tails under the tap loads and no junction areas, gave 72.7, 225.6
+and 298.8 ppm/°C (commit 27be995) and hid the steps.
 These are schematic figures. The extracted run comes with the layout in part 3,
 where the tap wiring adds capacitance and will lower every frequency.
 
 On the first bench, the frequency change for a 10 mV rise of one flavour's threshold
 magnitude at tt and 27 °C was −1.5% for nfet_01v8_lvt, +0.3% for nfet_01v8 and −0.6%
-for pfet_01v8_lvt (run: ``make -C study/compensation_structure`` at commit 27be995). Mismatch has not been simulated;
-it comes with the mc bench.
+for pfet_01v8_lvt (run: ``make -C study/compensation_structure`` at commit 27be995).
+Mismatch is simulated in the mc bench below.
+
+Tran bench
+----------
+
+``benches/tran.spice`` runs the oscillator at every corner and at 0, 27 and 120 °C,
+one ngspice process a point. vdd ramps from 0 to 0.9 V in 1 µs, iref comes from the
+same pfet_01v8_lvt mirror as in the tempco bench, clk drives 40 fF to vss and each
+tap pair drives two interpolator-slice input pairs. The bias nodes take up to about
+16 µs to settle at ss and 0 °C (finding 23), so a 20 nA, 20 ns kick into tap0 comes
+at 20 µs and the run ends at 26 µs. The post script (``python3 -m goolip.measure
+tran``) opens a 10-period window on tap0 − tap3 with the tempco bench's settle rule
+and takes every figure from that window:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - freq_mhz
+     - rising crossings of clk at vdd/2: their count less one over their span
+   * - duty_pct
+     - mean over the complete cycles of the high time at vdd/2 over the period
+   * - phase_error_deg
+     - the six taps' rising crossings of their own mid-levels, in time order; the
+       largest \|spacing × 360 / T − 60\| over every period of the window
+   * - idd_ua
+     - mean of the current into vdd plus the current delivered into iref
+   * - clk_high_v, clk_low_v
+     - as defined under clk load and levels
+   * - iref_headroom_v
+     - vdd less the highest level of the iref pin
+   * - fft_freq_mhz, fft_error_pct
+     - clk resampled onto a uniform grid over the same window, Hann window, numpy
+       FFT, parabolic interpolation of the log magnitude at the peak; the error is
+       taken against freq_mhz
+
+A stopped ring or a stopped clk prints every figure, with values that fail their
+rows (freq_mhz = 0, phase error 60°, duty 0 or 100%, FFT error 100%), so the run is
+judged instead of voided.
+
+.. list-table:: Tran bench on the schematic (run: ``signoff run signoff/osc.toml`` at commit 5ee77ae)
+   :header-rows: 1
+
+   * - corner
+     - °C
+     - f (MHz)
+     - phase error (°)
+     - duty (%)
+     - supply (µA)
+   * - tt
+     - 0 / 27 / 120
+     - 6.411 / 6.434 / 5.862
+     - 55.3 / 53.3 / 34.3
+     - 56.6 / 55.3 / 46.5
+     - 1.111 / 1.132 / 1.126
+   * - ss
+     - 0 / 27 / 120
+     - 5.638 / 5.672 / 5.681
+     - 68.0 / 65.3 / 56.5
+     - 39.9 / 39.2 / 58.3
+     - 1.005 / 1.048 / 1.074
+   * - ff
+     - 0 / 27 / 120
+     - 7.134 / 7.143 / 6.436
+     - 52.1 / 53.4 / 1.6
+     - 53.3 / 53.7 / 51.3
+     - 1.180 / 1.190 / 1.451
+   * - sf
+     - 0 / 27 / 120
+     - 5.703 / 5.523 / 5.898
+     - 55.9 / 59.8 / 56.7
+     - 49.6 / 53.3 / 55.6
+     - 1.020 / 1.000 / 1.073
+   * - fs
+     - 0 / 27 / 120
+     - 6.534 / 6.673 / 7.827
+     - 4.6 / 48.8 / 0.6
+     - 55.9 / 47.4 / 56.0
+     - 1.085 / 1.164 / 1.605
+
+The frequency row (6.434 MHz at tt and 27 °C) and the supply row (at most 1.190 µA,
+at ff and 27 °C, against 1.2 µA) are met. The supply row applies at 27 °C only; at
+120 °C leakage lifts the supply to 1.45 and 1.61 µA at ff and fs. clk sits at the
+rails at every point (clk_high 0.900 V, clk_low at most 0.4 mV), the iref pin keeps
+at least 0.470 V to vdd (fs, 0 °C) and the FFT peak agrees with the crossing
+frequency within 0.19% (sf, 27 °C).
+
+The tap phase row fails wherever the halves do not lock, and the duty row fails at ss
+at 0 and 27 °C (39.9 and 39.2%). There the differential output of stage 3 is itself
+lopsided, and the buffer passes it on. Where the halves lock (ff and 120 °C, fs at 0
+and 120 °C) the duty is 51.3 to 56.0%, which is the buffer's own error at those
+points.
+
+Gain bench
+----------
+
+``benches/gain.spice`` holds the oscillator at its balanced operating point (the
+closed ring's DC solution, with the same loads as the tran bench) and drives a 1 nA
+AC current between tap3 and tap0. The post script takes stage 2's gain,
+(v(tap1) − v(tap4)) / (v(tap0) − v(tap3)), at 100 Hz and fails a negative real part.
+The stage_gain row (at least 2.5, at every corner at 0, 27 and 120 °C) is met with
+4.68 at fs and 120 °C as the least and 46.8 at sf and 27 °C as the greatest (run:
+``signoff run signoff/osc.toml`` at commit 5ee77ae). At tt and 27 °C the bench's
+38.65 equals gm of MD2P over the conductance at its drain (gds of MD2P plus MP2N's gds
+degenerated by MN2N's diode) from the operating point, 38.66 (run:
+``make -C study/gain_check`` at commit 5ee77ae; ``tests/test_gain_check.py`` repeats
+it in CI).
+
+Monte Carlo
+-----------
+
+``benches/mc.py`` is a command bench that signoff runs for 40 seeds at tt and 27 °C.
+signoff's header turns the kit's mismatch on (every device draws its own threshold,
+oxide, voff and nfactor offsets). The kit's mc section holds the global threshold
+terms at zero, so the script draws them for each seed with numpy from the seed
+(design review, finding 5) and sets them after the models:
+
+.. list-table:: Global terms drawn per seed
+   :header-rows: 1
+
+   * - term
+     - sigma
+   * - sw_vth0_sky130_fd_pr__nfet_01v8_mc
+     - 6 mV
+   * - sw_vth0_sky130_fd_pr__nfet_01v8_lvt_mc
+     - 6 mV
+   * - sw_vth0_sky130_fd_pr__pfet_01v8_mc
+     - 9 mV
+   * - sw_vth0_sky130_fd_pr__pfet_01v8_lvt_mc
+     - 23 mV
+
+The sigmas are those of the kit's statistics block (continuous/models_global.spice).
+The kit's pfet_01v8_lvt model adds its term twice in delvto, so that flavour's global
+shift acts about twice over. We keep the kit's model as it is, which overstates the
+pfet_01v8_lvt spread. Poly and active CD and the oxide terms are not drawn. The deck
+is the tran bench's circuit started from the operating point with the kick at 55 ns
+and a 5 µs transient.
+
+At commit 5ee77ae the 40 samples give sigma/mean 0.237 against the row's 0.08. clk
+stops in samples 21 and 23 while the ring runs (run: ``signoff run signoff/osc.toml``):
+the output of one gain stage does not fall below the next inverter's threshold
+(0.39 and 0.42 V at its lowest), so one input of the C-element never moves. The other
+38 samples run at 5.68 to 7.08 MHz with sigma/mean 0.047. Three buffer changes tried
+on samples 21, 23, 1 and 2 (a stacked nfet in the first inverters, a three times
+wider pfet there, a pfet_01v8_lvt there) each stopped a different pair of samples, so
+no margin was found that covers them all. The duty of the 40 samples spreads from
+27% to 100%. The stopped clocks are a weakness of the buffer that stays open with the
+spread row.
 
 Compensation direction
 ----------------------

@@ -21,22 +21,31 @@ WRITE = ("v(clk) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) i(vdd) i(v.xref
 
 
 # CANDIDATES
-# nand: gain stages with a 1/1 mirror, one inverter each, a NAND latch
-# nand_small_mirror: the same with a 0.42/1 mirror
-# celement_lvt_pair: the chosen buffer with nfet_01v8_lvt input pairs
-# celement: the buffer of design/osc_sizes.toml
+# nand and nand_small_mirror: two gain stages with nfet_01v8_lvt pairs and a 1/1 or a 0.42/1
+# mirror, one inverter each, a NAND latch. The celement ones are the buffer of
+# design/osc_sizes.toml, as it stands or with one row changed.
+CELEMENT = {
+    "celement": {},
+    "celement_lvt_pair": {"pair": {"device": "nfet_01v8_lvt"}},
+    "celement_mirror_1x1": {"mirror_diode": {"width": 1}, "mirror_output": {"width": 1}},
+    "celement_mirror_half": {"mirror_diode": {"count": 2}},
+    "celement_tail_3": {"tail": {"width": 3}},
+    "celement_tail_4": {"tail": {"width": 4}},
+}
+
+
 def device(label, drain, gate, source, bulk, model, width, length):
     return f"X{label} {drain} {gate} {source} {bulk} sky130_fd_pr__{model} W={width:g} L={length:g}"
 
 
-def nand_buffer(mirror_width, mirror_length):
+def nand_buffer(mirror_width, mirror_length, tail_width):
     def gain(tag, positive, negative, output):
         mirror, tail = f"m{tag}", f"t{tag}"
         return [device(f"BP{tag}", mirror, positive, tail, "vss", "nfet_01v8_lvt", 0.42, 0.5),
                 device(f"BN{tag}", output, negative, tail, "vss", "nfet_01v8_lvt", 0.42, 0.5),
                 device(f"BD{tag}", mirror, mirror, "vdd", "vdd", "pfet_01v8_lvt", mirror_width, mirror_length),
                 device(f"BO{tag}", output, mirror, "vdd", "vdd", "pfet_01v8_lvt", mirror_width, mirror_length),
-                device(f"BT{tag}", tail, "vbn", "vss", "vss", "nfet_01v8_lvt", 4, 4)]
+                device(f"BT{tag}", tail, "vbn", "vss", "vss", "nfet_01v8_lvt", tail_width, 4)]
 
     def inverter(tag, source, drain, n_width=0.42, p_width=0.42):
         return [device(f"IN{tag}", drain, source, "vss", "vss", "nfet_01v8", n_width, 0.15),
@@ -61,15 +70,14 @@ def nand_buffer(mirror_width, mirror_length):
 
 def osc_text(name):
     sizes = table.osc_sizes(ROOT / "design/osc_sizes.toml")
-    if name == "celement":
-        return netlist.osc(sizes, "study/buffer/probe.py")
-    if name == "celement_lvt_pair":
-        sizes["buffer"]["pair"]["device"] = "nfet_01v8_lvt"
+    if name in CELEMENT:
+        for role, changes in CELEMENT[name].items():
+            sizes["buffer"][role].update(changes)
         return netlist.osc(sizes, "study/buffer/probe.py", source="a study candidate")
     mirror = {"nand": (1, 1), "nand_small_mirror": (0.42, 1)}[name]
     core = netlist.ring(sizes, "study/buffer/probe.py").splitlines()
     core[1] = ".subckt osc " + " ".join(netlist.OSC_PORTS)
-    return "\n".join(core[:-1] + nand_buffer(*mirror) + [".ends osc"]) + "\n"
+    return "\n".join(core[:-1] + nand_buffer(*mirror, sizes["buffer"]["tail"]["width"]) + [".ends osc"]) + "\n"
 
 
 # DECK
@@ -115,6 +123,8 @@ def run(job):
     folder.mkdir(parents=True, exist_ok=True)
     for temp in TEMPS:
         (folder / f"t{temp}").mkdir(exist_ok=True)
+    # the kit's models want ngspice's HSPICE compatibility, as signoff sets it
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     (folder / "deck.spice").write_text(deck(name, corner))
     done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(done.stdout + done.stderr)
@@ -134,7 +144,7 @@ def run(job):
 
 
 def main(argv):
-    names = argv[1:] or ["nand", "nand_small_mirror", "celement_lvt_pair", "celement"]
+    names = argv[1:] or ["nand", "nand_small_mirror", *CELEMENT]
     with ThreadPoolExecutor(5) as pool:
         for lines in pool.map(run, [(name, corner) for name in names for corner in CORNERS]):
             print("\n".join(lines), flush=True)

@@ -6,10 +6,12 @@ temperature-compensated three-stage differential ring oscillator with a rail-to-
 buffer and a 4-bit phase interpolator, for passive RFID sensor tags.
 
 This release holds the MOS device generator (`goolip.mos`), the rule and layer table
-(`goolip.tech`), twelve device test cells and their sign-off, and the oscillator's ring
-core as a schematic (`cells/ring.spice`, written from `design/osc_sizes.toml`) with its
-temperature bench. The buffer, the other primitives, the layouts and the remaining benches
-are listed, with the part that brings each, in `signoff/pending`.
+(`goolip.tech`), twelve device test cells and their sign-off, and the oscillator as
+schematics written from `design/osc_sizes.toml`: the ring core (`cells/ring.spice`) with
+its temperature bench, and the oscillator with its buffer (`cells/osc.spice`) with the
+tran, gain and Monte Carlo benches. The other primitives, the layouts and the remaining
+benches are listed, with the part that brings each, in `signoff/pending`, together with
+every row that the schematic does not meet yet.
 
 ## Commands
 
@@ -21,7 +23,11 @@ From a fresh clone:
 | `make test` | runs the Python tests, then `make` |
 | `make schematics` | rewrites the committed schematics in `cells/` from `design/devices.toml` and `design/osc_sizes.toml` |
 | `signoff sim signoff/osc.toml tempco --schematic --corner tt` | runs the tempco bench on the ring core's schematic at one corner |
+| `signoff sim signoff/osc.toml tran --schematic --corner tt` | runs the tran bench on the oscillator's schematic at tt, at 27 °C and at 0, 27 and 120 °C |
+| `signoff sim signoff/osc.toml mc --schematic --samples 40` | runs the 40 Monte Carlo samples |
 | `make -C study/compensation_structure` | reruns the compensation structure study (about 10 minutes on 3 cores) |
+| `make -C study/buffer` | reruns the buffer study (about 10 minutes on 5 cores) |
+| `make -C study/gain_check` | compares the gain bench with gm over the output conductance at tt and 27 °C |
 
 `.ci/run` installs what the build uses, runs `make test` and prints the pending list.
 
@@ -46,7 +52,7 @@ means that everything that failed stands in `signoff/pending`.
 | `design/` | size tables |
 | `layout/`, `netlist/` | writers of the GDS and of the schematics |
 | `cells/` | schematics, written by `netlist/devices.py` and `netlist/osc.py` |
-| `benches/` | ngspice benches that signoff runs, and the bench-only subcircuits they share |
+| `benches/` | ngspice benches that signoff runs, the bench-only subcircuits they share, and the Monte Carlo command (`mc.py`) |
 | `signoff/` | the sign-off configuration, the locked specification table and the pending list |
 | `doc/` | engineering notes |
 | `study/` | short simulations behind the design notes |
