@@ -295,8 +295,10 @@ reviewer's other figures were read and not rerun.
        gives 0.13 to 9.1 over tt, ss and ff). A stage whose tail limits at
        every corner needs about 100 mV of tail headroom at ss and 0 °C;
        with MP kept near saturation the present stack then needs 0.959 V
-       against 0.9 V. The fix is a change of the stage and will be
-       reviewed before it is sized.
+       against 0.9 V. Shorter MN, four pair devices a side and the pair's
+       body on its tail lift the tail node at ss 0 °C by at most 8 mV
+       (``probes/lock_stack.toml``). The fix is a change of the stage and will
+       be reviewed before it is sized.
      - ``goolip:case:antiphase_lock``; lock probe
        (``make -C study/compensation_structure lock``) and the study's
        ``phase_error_deg`` figure; ``osc:spec:tap_phase`` with the tran

@@ -377,17 +377,19 @@ Headroom and start-up
 ---------------------
 
 The iref pin sits at vbn plus MI1's drop, 0.35 V at tt and 27 °C and 0.41 V at ss and
-0 °C, so it keeps at least 0.49 V to vdd at every corner and temperature of the
-bench (0.15 V is required). vbp at ss and 0 °C is 98 mV at balance and 100 mV at its
-lowest during oscillation, above 4kT/q (94 mV). The ring started from the bench's kick
-at every one of the 24 tempco points and at the 15 study points.
+0 °C. In the tran bench it keeps at least 0.470 V to vdd, at fs and 0 °C, against
+the 0.15 V of the iref_headroom row (run: ``signoff run signoff/osc.toml`` at commit
+5ee77ae). vbp at ss and 0 °C was 98 mV at balance and 100 mV at its lowest during
+oscillation, above 4kT/q (94 mV), with 80 units of MN (``hand_law.py`` at commit
+52e7a2d). The ring started from the kick at every one of the 24 tempco points, the 15
+study points and the 15 tran points.
 
 The bias nodes carry large gate areas (about 410 µm² on vbn and 330 µm² on vbp), fed
 by 150 nA and 22 nA. From a 2 µs supply ramp the first full cycle comes 15.6 µs
 after the ramp at ss and 0 °C and 2.1 µs after it at ff and 120 °C (design review,
 finding 23, the reviewer's run). The tempco bench therefore starts from the
 operating point at full supply instead of ramping it. The specification sets no
-start-up time, and the tran bench of part 1 starts from a ramp.
+start-up time. The tran bench starts from a 1 µs ramp and kicks the ring at 20 µs.
 
 Tempco bench
 ------------
@@ -396,7 +398,8 @@ Tempco bench
 in one ngspice process per corner. iref comes from a pfet_01v8_lvt mirror (4/8) on its
 own 0.9 V supply, and each stage's two taps drive one input device of each of the
 buffer's two gain stages and two interpolator-slice input pairs
-(``benches/bench_cells.spice``). The tails of these pairs are nfet_01v8_lvt mirror devices on the ring's vbn, as they will be in use
+(``benches/bench_cells.spice``). The tails of these pairs are nfet_01v8_lvt mirror
+devices on the ring's vbn, as they will be in use
 (design review, finding 18), and every device of the ring carries the junction areas
 and perimeters of its drawn fingers (finding 20). A 20 nA, 20 ns kick into tap0 at
 55 ns starts the ring. The post script (``python3 -m goolip.measure tempco``) takes
@@ -667,5 +670,5 @@ The design and its benches follow these rules:
   reports the maximum and the minimum of v(clk), so that a clk that never crosses
   vdd/2 fails the rows instead of voiding the run.
 
-Until the tran bench lands in part 1 the case and both rows stand on the pending
-list as ``goolip:case:clk_load``, ``goolip:row:clk_high`` and ``goolip:row:clk_low``.
+The tran bench holds both rows at 0.900 V and at most 0.4 mV at all 15 points on the
+schematic (run: ``signoff run signoff/osc.toml`` at commit 5ee77ae).

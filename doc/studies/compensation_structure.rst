@@ -621,6 +621,20 @@ grows to about 0.8 V. The halves still do not lock at tt and ss (22 to 59°). Th
 probe renames the devices in the written netlist (``lock_probe.py``); goolip draws
 only the 1.8 V devices, so this is also probed here and not written into the design.
 
+A later probe (``probes/lock_stack.toml``, run: ``python3 lock_probe.py
+probes/lock_stack.toml`` at commit 91e9b55 with the probe files of the next commit,
+with 16 units of MN and the buffer input of
+the osc cell in the tap load) tried to give the tails headroom at ss and 0 °C inside
+the present stage. With 3.6 µm tails, MN at L = 0.5 µm, four pair devices a side and
+the pair's body on its tail, alone or together, moved the tail node at ss and 0 °C only
+from 45.5 to at most 53.9 mV, and the error there stayed at 31.6 to 45.4°. All four
+together lock at tt and 27 °C (1.3°) and at ff and 120 °C (0.2°), at 5.73 MHz. With
+3.3 µm tails as well, the tail node at ss and 0 °C rises to 99.7 mV and the error
+falls to 19.6°, but the swing at tt and 27 °C drops to 164 mV and the ring stops at
+ff and 120 °C. The ratio of the tails' capacity to the load limit moves too much over
+the corners for one tail width to limit at ss and 0 °C and still leave swing at ff and
+120 °C.
+
 The gain probe gives the condition in small signal (run: ``make -C
 study/compensation_structure`` at commit 52e7a2d). Each half of the ring is a
 three-stage ring of the common mode, which rings on its own when the common-mode

@@ -23,6 +23,7 @@ import ringbench  # noqa: E402
 from ringbench import measure, table  # noqa: E402
 
 POINTS = (("tt", 27), ("ss", 0), ("ff", 120))
+EXTRAS = ("latch", "native", "pair_well")
 ringbench.PROBES = ringbench.PROBES + " v(xdut.tail1)"
 WRITER = ringbench.netlist.ring
 
@@ -60,13 +61,25 @@ def _native(line, prefixes):
     return line
 
 
+def _pair_well(line):
+    """A pair device with its body on its source, as in an isolated p-well tied to the tail."""
+    words = line.split()
+    if len(words) > 5 and words[0].startswith("XMD"):
+        words[4] = words[3]
+        return " ".join(words)
+    return line
+
+
 def write_with_latch(sizes, *args, **kwargs):
     """The ring writer, with the probe's latch appended when the sizes carry one."""
     latch = sizes.get("latch")
     native = sizes.get("native", {}).get("prefixes", [])
-    text = WRITER({key: value for key, value in sizes.items() if key not in ("latch", "native")},
+    pair_well = sizes.get("pair_well", {}).get("tied", False)
+    text = WRITER({key: value for key, value in sizes.items() if key not in EXTRAS},
                   *args, **kwargs)
     text = "\n".join(_native(line, native) for line in text.splitlines())
+    if pair_well:
+        text = "\n".join(_pair_well(line) for line in text.splitlines())
     if not latch:
         return text
     return text.replace(".ends ring", "\n".join(latch_lines(latch)) + "\n.ends ring")
@@ -103,7 +116,7 @@ def main(argv):
     spec = tomllib.loads(Path(argv[1]).read_text())
     workers = int(argv[2]) if len(argv) > 2 else 4
     base = table.osc_sizes(ringbench.ROOT / spec.pop("base", "design/osc_sizes.toml"))
-    extras = ("latch", "native")
+    extras = EXTRAS
     jobs = [(name, dict(variant(base, {key: value for key, value in changes.items() if key not in extras}),
                         **{key: changes[key] for key in extras if key in changes}), corner, temp)
             for name, changes in spec.items() for corner, temp in POINTS]
