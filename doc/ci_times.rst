@@ -51,6 +51,14 @@ figures here. The second run is held to two cores with ``taskset -c 0,1``, so
      - 8
      - 473 s
 
+   * - 91e9b55
+     - 159 Python tests, the device cells, the tempco bench on the ring core, the
+       tran bench (20 runs), the gain bench (15 runs) and 40 mc samples on the
+       oscillator's schematic, the two faults (not simulated while their rows fail
+       on the clean design)
+     - 2
+     - 812 s
+
 Command: ``git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run``,
 with ``taskset -c 0,1`` in front of ``bash`` for the 2-core row.
 
@@ -58,6 +66,10 @@ Up to 616be45 the time went almost wholly into signoff's drc, lvs and pex of the
 device cells. From 2e8800f the tempco bench dominates: eight 8 µs transients per
 corner on a ring core of 576 devices take about 4.3 minutes of one core per corner,
 and the comp_resized fault runs the row again at three corners. The 480 MN devices
-make up most of the ring core, so the next part-1 issue, which adds the tran, gain
-and mc benches, starts by drawing MN in fewer, wider units. The first extracted tran
-and tempco runs of the oscillator are timed as soon as its layout exists (part 3).
+made up most of the ring core. From 5ee77ae MN is drawn as 16 units of 20 µm, which
+brings the ring core to 192 devices and a tempco corner to about a minute. signoff
+runs the tran bench at each corner's own 27 °C and again at 0, 27 and 120 °C, 20
+runs of 26 µs, because the frequency and supply rows take the corner's temperature
+and the others list their temperatures. The mc bench starts from the operating point
+with a 5 µs transient. The first extracted tran and tempco runs of the oscillator are
+timed as soon as its layout exists (part 3).

@@ -380,3 +380,99 @@ reviewer's other figures were read and not rerun.
 The reviewer also ran cases that held: the iref pin keeps at least 0.470 V to
 vdd at every corner and temperature, the ring starts from the bench's kick at all
 24 points, and no case latched.
+
+Review of the buffer
+--------------------
+
+The buffer is a new block, so one reviewer that had no part in it got only the
+statement of work and ``doc/osc.rst`` at commit 91e9b55. It rebuilt the oscillator from
+the note's tables (its operating point at tt and 27 °C matched the note's table within
+2 mV, its ring ran at 5.01 MHz against the note's 6.434 MHz) and ran 86 ngspice cases:
+corners, single 3-sigma threshold shifts in the buffer's devices, the kit's mismatch
+sections, and lumped wiring on the buffer's nodes. It reported six findings, each from
+a run or a hand calculation. The project repeated finding 27 on its own bench
+(``make -C study/buffer``, candidate ``celement_wired_2f``); the reviewer's other
+figures were read and not rerun.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 34 8 22 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 26
+     - No margin at fs and 120 °C between a gain stage's low level and the
+       next inverter's threshold
+     - The taps swing only 0.513 to 0.765 V, the gain stage output falls to
+       0.605 V and the inverter trips at 0.640 V. One 3-sigma shift (+22 mV
+       on a pair device, or −50 mV on the mirror output) stops clk while the
+       ring runs; with the kit's mismatch, 4 of 8 seeds stop it. The mc bench
+       stops clk in 2 of 40 samples at tt and 27 °C.
+     - serious
+     - None yet. Stage 3's gain stages at three tail units with light copies
+       on stages 1 and 2 ran at all 15 points in the study, but moved the
+       tap error at tt and ff at 120 °C to 3.07° and 3.08° and the duty to
+       32.9 to 52.2% (``doc/studies/buffer.rst``). The tap levels move with
+       the stage change of finding 17, and the buffer is sized again with it.
+     - ``goolip:case:buffer_margin``, ``osc:spec:freq_spread``
+   * - 27
+     - The gain stage outputs are slew-limited, so a little wiring stops clk
+     - About 20 nA charges each output, which can then carry at most about
+       3.8 fF in a half period at 6.4 MHz. 2 fF on each gain stage output of
+       stage 3 stops clk at tt and 27 °C; the project's study stops it at 13
+       of 15 points. The extracted netlist will add wiring there.
+     - serious
+     - As for finding 26. The light copies leave the current for three tail
+       units on stage 3, which ran with 2 fF at tt 27 °C, ff 27 °C, fs
+       120 °C and ss 0 °C (probe run, not committed).
+     - ``goolip:case:buffer_drive``; study candidate ``celement_wired_2f``;
+       the extracted tran bench (part 3)
+   * - 28
+     - An inverter threshold still sets each clock edge
+     - Each edge is a gain stage output falling slowly through an inverter's
+       threshold, so where the halves lock one 3-sigma buffer device moves the
+       duty to 64.7% (fs 0 °C, mirror output −50 mV) and 63.2% (fs 120 °C,
+       pair +22 mV).
+     - serious
+     - None yet. A decision that compares the two gain stage outputs with
+       each other, or a latching load, was suggested and not tried. The note
+       no longer says that no trip point sets an edge.
+     - ``goolip:case:buffer_duty``, ``osc:spec:duty_cycle``
+   * - 29
+     - Where the halves do not lock, clk does not follow stage 3's crossings
+     - The buffer fires when the rising tap reaches about 0.55 to 0.6 V, while
+       the crossing sits near 0.15 V, below where the nfet_01v8 pair conducts.
+       At tt 27 °C clk rises 85 ns and falls 51 ns after the crossings (42.4%
+       against 59.9%).
+     - minor
+     - None needed apart from finding 17, which makes the crossings sit near
+       the middle of the swing. The note no longer says that the buffer
+       passes stage 3's duty on.
+     - ``goolip:case:antiphase_lock``
+   * - 30
+     - The supply row's margin is smaller than the buffer's wiring term
+     - 1 fF on each buffer node adds 37.3 nA at ff and 27 °C in the rebuild,
+       about 48 nA at 7.14 MHz, against the 10 nA left under 1.2 µA.
+     - minor
+     - None yet. The light copies save about 100 nA at ff and 27 °C
+       (1.148 µA in the study).
+     - ``osc:spec:supply_current`` with the extracted run (part 3)
+   * - 31
+     - The note named the wrong taps as the two halves
+     - The single-ended rings are taps 0, 4 and 2 and taps 3, 1 and 5, not taps
+       0 to 2 and 3 to 5; at tt and 27 °C the rising order is 1, 0, 3, 2, 5, 4.
+     - minor
+     - The note and the study now name them correctly.
+     - This table
+
+The reviewer also ran cases that held: start-up from the supply ramp at fs 120 °C,
+ss 0 °C, sf 0 °C and fs 0 °C; clk within about 10 mV of the rails at all 15 points;
+duty 50.4 to 52.8% where the halves lock without mismatch; all 8 mismatch seeds at
+tt 27 °C and all 4 at tt 120 °C; no glitch from the C-element wherever both inputs
+move. The copies on stages 1 and 2 keep the tap error at ff and fs at 120 °C at 0.0°
+and 0.1°, against 1.8° and 0.9° without them.
+

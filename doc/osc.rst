@@ -135,9 +135,10 @@ gain stages with their inputs swapped, a C-element and an output inverter:
   tap2 rises above tap5, sa3 and pb3 both fall.
 * The C-element (majority form, static) moves only when its two inputs agree. clk rises
   when the slower of the two paths has fallen and falls when the slower has risen
-  again. The two paths are identical, so each edge waits for the same path delay, and
-  the duty of clk follows the differential duty of stage 3 to within one inverter
-  delay. An inverter trip point sets no edge.
+  again. The two paths are identical, so each edge waits for the same kind of path
+  delay, and a slow edge of one path cannot end a clock phase early as it does in a
+  NAND latch. Each edge is still a gain stage output crossing an inverter's threshold,
+  so mismatch in one path moves the duty (design review, finding 28).
 * The output inverter drives clk.
 
 Stages 1 and 2 carry copies of both gain stages and of their first inverters, whose
@@ -183,16 +184,21 @@ against stage 3's 50% (``doc/studies/buffer.rst``). The mirror devices are small
 (0.42/1) so that the mirror node recovers within an edge, and long so that they leak
 little at ff and fs. The regular-threshold pair keeps the gain stage's low level
 lower where the taps sit high. The 3.5/4 tail (about 24 nA at tt and 27 °C) keeps the
-supply row at ff and 27 °C. The margin between the gain stage's low level and the
-first inverter's threshold is thin at fs and 120 °C and under mismatch (see Monte
-Carlo), and stays open.
+supply row at ff and 27 °C. The buffer's review (design review, findings 26 to 30)
+showed three weaknesses that stay open: the margin between the gain stage's low level
+and the first inverter's threshold is thin at fs and 120 °C and under mismatch (see
+Monte Carlo), 2 fF of wiring on a gain stage output stops clk, because about 20 nA
+charges it, and one device's mismatch moves the duty out of the row where the halves
+lock. A stronger stage 3 buffer with lighter copies runs with that wiring but costs
+tap balance (``doc/studies/buffer.rst``), so the buffer is sized again with the stage
+change of finding 17.
 
 Lock of the two halves
 ----------------------
 
 The ring does not yet work as a differential ring. Its tails run in triode and
-can sink about twice one load's limit, so each half of the ring (taps 0 to 2 and
-taps 3 to 5) is a single-ended ring of three inverters, and the two halves are tied
+can sink about twice one load's limit, so each half of the ring (taps 0, 4 and 2, and
+taps 3, 1 and 5) is a single-ended ring of three inverters, and the two halves are tied
 only through the common tail nodes. They settle at a phase that depends on the
 corner and the temperature, not at 180°: at tt and 27 °C the worst tap spacing is
 51° from 60°, at ss and 0 °C 62°, and only at ff and 120 °C, where the tails
@@ -556,10 +562,11 @@ at least 0.470 V to vdd (fs, 0 °C) and the FFT peak agrees with the crossing
 frequency within 0.19% (sf, 27 °C).
 
 The tap phase row fails wherever the halves do not lock, and the duty row fails at ss
-at 0 and 27 °C (39.9 and 39.2%). There the differential output of stage 3 is itself
-lopsided, and the buffer passes it on. Where the halves lock (ff and 120 °C, fs at 0
-and 120 °C) the duty is 51.3 to 56.0%, which is the buffer's own error at those
-points.
+at 0 and 27 °C (39.9 and 39.2%). Where the halves do not lock, stage 3's crossings sit
+low in the swing, where the buffer's pairs hardly conduct, so the buffer fires late
+and unevenly on the rising taps (design review, finding 29). Where the halves lock
+(ff and 120 °C, fs at 0 and 120 °C) the duty is 51.3 to 56.0%, which is the buffer's
+own error at those points.
 
 Gain bench
 ----------

@@ -45,11 +45,17 @@ comparison, the differential duty of tap2 − tap5 over the same window.
      - the same with two diode devices to one output device
    * - celement_tail_3, celement_tail_4
      - the same with tails of 3/4 and 4/4
+   * - celement_wired_2f
+     - the chosen buffer with 2 fF from each gain stage output of stage 3 to vss
+       (design review, finding 27)
+   * - celement_strong_light_copies
+     - three tail units on stage 3's gain stages; stages 1 and 2 carry only the
+       input devices, drains on vdd, on a 0.42/4 tail
 
 Results
 -------
 
-.. list-table:: Buffer candidates at 15 points (run: ``make -C study/buffer`` at commit 5ee77ae with the study files of the next commit)
+.. list-table:: Buffer candidates at 15 points (run: ``make -C study/buffer`` at commit 5ee77ae with the study files of the next commit; the last two candidates with ``python3 probe.py celement_wired_2f celement_strong_light_copies`` at commit d9b3abb with the study files of the commit after it)
    :header-rows: 1
 
    * - candidate
@@ -106,6 +112,18 @@ Results
      - 50.9, 51.1, 53.6
      - 1.192
      - 0.543
+   * - celement_wired_2f
+     - 13 of 15 points
+     - 53.3 to 74.9
+     - 53.3
+     - 0.828
+     - 0.726
+   * - celement_strong_light_copies
+     - none
+     - 32.9 to 52.2
+     - 50.6, 50.7, 52.2
+     - 1.148
+     - 0.211
 
 The halves lock at tt, ff and fs at 120 °C, where stage 3's differential duty is
 50.0%. There the NAND latch gives 24.1 to 49.7%, because the slow falling edge of
@@ -131,6 +149,11 @@ The choice is not robust, and this stays open:
   which it runs. The 4/4 tail runs at all 15 points here, at up to 1.192 µA.
 * In the mc bench the clk stops in 2 of 40 samples for the same reason
   (``doc/osc.rst``, Monte Carlo).
+* 2 fF of wiring on each gain stage output of stage 3 stops clk at 13 of 15 points.
+  Three tail units on stage 3 with light copies run at all 15 points and, in a probe
+  outside the study, with that wiring at tt 27 °C, ff 27 °C, fs 120 °C and ss 0 °C.
+  Their tap error at tt and ff at 120 °C is 3.07° and 3.08°, over the 3° row, where
+  the chosen buffer gives 0.5° and 0.3° here.
 * The margin between the gain stage's low level and the inverter's threshold is
   set by the tap levels, which move with the lock state of the ring's halves. The
   stage change for finding 17 of the design review sets those levels again, and the

@@ -520,7 +520,7 @@ one load's limit. The tail capacity against the load limit stays between 1.85 an
 and tt at 27 °C; run: ``python3 study/compensation_structure/tail_ratio.py`` at
 commit 36b9f68), so the replica tracks the tails well. What is missing is headroom:
 with the tail in triode the common mode of a stage is not rejected, and each half of
-the ring (taps 0 to 2 and taps 3 to 5) is a single-ended ring of three inverters.
+the ring (taps 0, 4 and 2, and taps 3, 1 and 5) is a single-ended ring of three inverters.
 The halves are tied only through the tail nodes, and they settle at a phase that
 depends on the corner and temperature.
 

@@ -1,5 +1,6 @@
 """Buffer candidates on the oscillator: clk duty against stage 3's differential duty, and supply."""
 
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -31,7 +32,37 @@ CELEMENT = {
     "celement_mirror_half": {"mirror_diode": {"count": 2}},
     "celement_tail_3": {"tail": {"width": 3}},
     "celement_tail_4": {"tail": {"width": 4}},
+    "celement_wired_2f": {},
+    "celement_strong_light_copies": {"tail": {"count": 3}},
 }
+# Cases of the buffer review: 2 fF of wiring on each gain stage output of stage 3, and stage 3's
+# gain stages at three tail units with stages 1 and 2 carrying only the input devices on a
+# 0.42/4 tail, their drains on vdd.
+WIRED = {"celement_wired_2f"}
+LIGHT_COPIES = {"celement_strong_light_copies"}
+
+
+def wired(text):
+    return text.replace(".ends osc", "Cwire_a oa3 vss 2f\nCwire_b ob3 vss 2f\n.ends osc")
+
+
+def light_copies(text):
+    lines = []
+    for line in text.splitlines():
+        found = re.match(r"X(BI?)([AB])([12])([PNDOT])_(\d+) ", line)
+        if not found:
+            lines.append(line)
+            continue
+        inverter, kind, unit = found.group(1) == "BI", found.group(4), found.group(5)
+        if inverter or kind in "DO" or (kind == "T" and unit != "1"):
+            continue
+        words = line.split()
+        if kind in "PN":
+            words[1] = "vdd"
+        else:
+            words = words[:5] + ["sky130_fd_pr__nfet_01v8_lvt", "W=0.42", "L=4"]
+        lines.append(" ".join(words))
+    return "\n".join(lines) + "\n"
 
 
 def device(label, drain, gate, source, bulk, model, width, length):
@@ -73,7 +104,12 @@ def osc_text(name):
     if name in CELEMENT:
         for role, changes in CELEMENT[name].items():
             sizes["buffer"][role].update(changes)
-        return netlist.osc(sizes, "study/buffer/probe.py", source="a study candidate")
+        text = netlist.osc(sizes, "study/buffer/probe.py", source="a study candidate")
+        if name in WIRED:
+            text = wired(text)
+        if name in LIGHT_COPIES:
+            text = light_copies(text)
+        return text
     mirror = {"nand": (1, 1), "nand_small_mirror": (0.42, 1)}[name]
     core = netlist.ring(sizes, "study/buffer/probe.py").splitlines()
     core[1] = ".subckt osc " + " ".join(netlist.OSC_PORTS)
