@@ -58,6 +58,10 @@ figures here. The second run is held to two cores with ``taskset -c 0,1``, so
        on the clean design)
      - 2
      - 812 s
+   * - a0ce032
+     - the same, with the buffer review's study candidates and notes
+     - 8
+     - 244 s
 
 Command: ``git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run``,
 with ``taskset -c 0,1`` in front of ``bash`` for the 2-core row.
