@@ -151,8 +151,8 @@ def _buffer(buffer):
 
     # Both inputs of the C-element fall at the same crossing of tap2 above tap5, one through
     # gain stage a and one inverter, the other through gain stage b and two. The output moves
-    # only when they agree, so each clock edge waits for the slower path of the two and the
-    # rising and falling edges see the same delay.
+    # only when they agree, so each clock edge waits for the slower path of the two and a slow
+    # edge of one path cannot end a phase early.
     lines.append("* SECOND INVERTERS")
     lines += _inverter(buffer, "BJA3", "sa3", "pa3")
     lines += _inverter(buffer, "BJB3", "sb3", "pb3")

@@ -38,8 +38,8 @@ def devices(path):
 ROLES = ("pair", "diode", "load", "replica_diode", "replica_load", "replica_sink",
          "mirror_input", "mirror_tail")
 OPTIONAL_ROLES = ("replica_cascode",)
-BUFFER_ROLES = ("pair", "mirror_diode", "mirror_output", "tail", "inverter_n", "inverter_p", "gate_n", "gate_p",
-                "driver_n", "driver_p")
+BUFFER_ROLES = ("pair", "mirror_diode", "mirror_output", "tail", "inverter_n", "inverter_p",
+                "gate_n", "gate_p", "driver_n", "driver_p")
 DEVICE_KEYS = {"device", "width", "length", "count"}
 BRANCH_KEYS = DEVICE_KEYS | {"drain", "gate", "source"}
 OPTIONAL_KEYS = {"series"}
