@@ -32,6 +32,8 @@ def parameter(name, role, number, key, sizes):
 
 
 def run(text, folder):
+    # the kit's models want ngspice's HSPICE compatibility, as signoff sets it for the bench
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     (folder / "deck.spice").write_text(text)
     done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
     if done.returncode != 0:
