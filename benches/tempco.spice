@@ -15,7 +15,10 @@ xload2 tap1 tap4 load vbn tap_load
 xload3 tap2 tap5 load vbn tap_load
 
 * KICK
-ikick 0 tap0 pwl(0 0 50n 0 55n 20n 75n 20n 80n 0)
+* kick = 1 pushes 20 nA into tap0; kick = -1 draws 20 nA out of tap1 instead.
+.param kick=1
+ikick 0 tap0 pwl(0 0 50n 0 55n {20n * max(kick, 0)} 75n {20n * max(kick, 0)} 80n 0)
+iother tap1 0 pwl(0 0 50n 0 55n {20n * max(-kick, 0)} 75n {20n * max(-kick, 0)} 80n 0)
 
 .control
 set num_threads=1

@@ -16,13 +16,16 @@ xslices2 tap1 tap4 load vbn slice_load
 xslices3 tap2 tap5 load vbn slice_load
 
 * KICK
-ikick 0 tap0 pwl(0 0 20u 0 20.005u 20n 20.025u 20n 20.03u 0)
+* kick = 1 pushes 20 nA into tap0; kick = -1 draws 20 nA out of tap1 instead.
+.param kick=1
+ikick 0 tap0 pwl(0 0 25u 0 25.005u {20n * max(kick, 0)} 25.025u {20n * max(kick, 0)} 25.03u 0)
+iother tap1 0 pwl(0 0 25u 0 25.005u {20n * max(-kick, 0)} 25.025u {20n * max(-kick, 0)} 25.03u 0)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 26u 0 1n
+tran 1n 32u 0 2n
 wrdata tran.txt v(clk) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) i(vdd) i(v.xreference.vsense) v(iref)
 .endc
 

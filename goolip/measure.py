@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 
 SETTLE_TOLERANCE = 0.005  # amplitude change per period that opens the window
+PHASE_TOLERANCE_DEG = 0.1  # change of the worst tap phase per period that opens the window
+PHASE_SPAN = 3  # periods over which each period's tap phase is read
 MIN_AMPLITUDE = 0.02  # V, differential; below this the ring counts as stopped
 STOPPED_PPM = 1e6  # box coefficient printed when the ring stops at 27 C
 TEMPCO_TEMPS = (0, 20, 27, 40, 60, 80, 100, 120)
@@ -66,6 +68,10 @@ def read_waveform(path, columns, min_rows=2, complex_scale=False):
         raise MeasureError(f"{path}: {error}") from None
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
+    # ngspice can end a run with a step shorter than the printed precision of its time, so the
+    # last two rows print the same time; the later one is kept
+    if len(data) > 2 and data[-1, 0] == data[-2, 0]:
+        data = np.delete(data, -2, axis=0)
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time does not increase")
@@ -96,14 +102,33 @@ def period_amplitudes(time, signal, crossings):
     return np.array(amplitudes)
 
 
+def period_phase_errors(time, taps, crossings, span=PHASE_SPAN):
+    """Worst tap phase error over `span` periods from each crossing, NaN where it cannot be read.
+
+    Each window reaches a quarter period past its first and last crossing, so that a tap
+    crossing on the window's edge never adds or drops a period by rounding.
+    """
+    errors = np.full(len(crossings), np.nan)
+    for index in range(len(crossings) - span):
+        quarter = (crossings[index + 1] - crossings[index]) / 4
+        try:
+            errors[index] = phase_error(time, taps, crossings[index] - quarter,
+                                        crossings[index + span] + quarter)
+        except MeasureError:
+            pass
+    return errors
+
+
 # SETTLE RULE
 def settled_window(time, signal, periods, after=0.0, tolerance=SETTLE_TOLERANCE,
-                   min_amplitude=MIN_AMPLITUDE):
+                   min_amplitude=MIN_AMPLITUDE, taps=None, phase_tolerance=PHASE_TOLERANCE_DEG):
     """Frequency over the first `periods` periods after the amplitude has settled.
 
-    A ring whose last period swings less than min_amplitude, or that has too few
-    crossings for one period, is stopped and gives 0. A ring that still swings but
-    never settles within the run is an error.
+    With taps, the worst tap phase must also have settled: it may change by less than
+    phase_tolerance degrees from one period to the next, so that two halves still drifting
+    towards antiphase never read as locked. A ring whose last period swings less than
+    min_amplitude, or that has too few crossings for one period, is stopped and gives 0.
+    A ring that still swings but never settles within the run is an error.
     """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
@@ -118,12 +143,24 @@ def settled_window(time, signal, periods, after=0.0, tolerance=SETTLE_TOLERANCE,
     if amplitudes[-1] < min_amplitude:
         return Window(freq=0.0, amplitude=float(amplitudes[-1]))
     change = np.abs(np.diff(amplitudes)) / amplitudes[1:]
-    quiet = np.nonzero(change < tolerance)[0]
-    if len(quiet) == 0 or quiet[0] + 1 + periods >= len(crossings):
+    quiet = change < tolerance
+    drift = "none"
+    if taps is not None:
+        taps = [np.asarray(tap, dtype=float)[keep] for tap in taps]
+        errors = period_phase_errors(time, taps, crossings)
+        steps = np.abs(np.diff(errors))[:len(quiet)]
+        quiet &= steps < phase_tolerance
+        read = steps[np.isfinite(steps)]
+        drift = f"{read[-1]:.3g} deg" if len(read) else "none"
+    quiet = np.nonzero(quiet)[0]
+    # with taps, the window opens where the later of the two phase readings that agreed ends
+    lead = 1 + (PHASE_SPAN if taps is not None else 0)
+    if len(quiet) == 0 or quiet[0] + lead + periods >= len(crossings):
         last = f"{change[-1]:.2%}" if len(change) else "none"
-        raise MeasureError(f"the amplitude never settled to {tolerance:.1%} a period with "
-                           f"{periods} periods left (last change {last})")
-    first = quiet[0] + 1
+        ruled = f" and the tap phase to {phase_tolerance:g} deg" if taps is not None else ""
+        raise MeasureError(f"the amplitude never settled to {tolerance:.1%}{ruled} a period with "
+                           f"{periods} periods left (last change {last}, phase {drift})")
+    first = quiet[0] + lead
     start, stop = crossings[first], crossings[first + periods]
     return Window(freq=periods / (stop - start), start=float(start), stop=float(stop),
                   periods=periods, amplitude=float(amplitudes[first]))
@@ -233,9 +270,11 @@ def box_coefficient(freqs, temps, reference=27):
 def tempco(folder, temps=TEMPCO_TEMPS, periods=TEMPCO_PERIODS, after=0.0):
     """Frequency at each temperature from tempco_<T>.txt, and the box coefficient."""
     freqs = {}
+    names = [f"v(tap{index})" for index in range(6)]
     for temp in temps:
-        time, wave = read_waveform(Path(folder) / f"tempco_{temp}.txt", ("v(tap0)", "v(tap3)"))
-        window = settled_window(time, wave["v(tap0)"] - wave["v(tap3)"], periods, after=after)
+        time, wave = read_waveform(Path(folder) / f"tempco_{temp}.txt", names)
+        window = settled_window(time, wave["v(tap0)"] - wave["v(tap3)"], periods, after=after,
+                                taps=[wave[name] for name in names])
         freqs[temp] = window.freq
     return freqs, box_coefficient(freqs, temps)
 
@@ -249,7 +288,8 @@ def tran(folder, after=KICK_END_DEFAULT, periods=TRAN_PERIODS, vdd=0.9):
     """
     time, wave = read_waveform(Path(folder) / "tran.txt", TRAN_COLUMNS)
     clk = wave["v(clk)"]
-    window = settled_window(time, wave["v(tap0)"] - wave["v(tap3)"], periods, after=after)
+    taps = [wave[f"v(tap{index})"] for index in range(6)]
+    window = settled_window(time, wave["v(tap0)"] - wave["v(tap3)"], periods, after=after, taps=taps)
     if window.freq:
         start, stop = window.start, window.stop
     else:
@@ -280,8 +320,7 @@ def tran(folder, after=KICK_END_DEFAULT, periods=TRAN_PERIODS, vdd=0.9):
     )
     if not window.freq:
         return figures
-    figures["phase_error_deg"] = phase_error(time, [wave[f"v(tap{index})"] for index in range(6)],
-                                             start, stop)
+    figures["phase_error_deg"] = phase_error(time, taps, start, stop)
 
     # RUNNING CLOCK
     if cycles:

@@ -31,7 +31,7 @@ STAGES = (
     (("tap0", "tap3"), ("tap1", "tap4")),
     (("tap1", "tap4"), ("tap2", "tap5")),
 )
-INNER_NODES = {"vbp", "xr", "sr"} | {f"tail{n}" for n in (1, 2, 3)} | {
+INNER_NODES = {"vbp", "xr", "sr", "rd", "rg", "st", "su"} | {f"tail{n}" for n in (1, 2, 3)} | {
     f"x{n}{side}" for n in (1, 2, 3) for side in "pn"}
 
 
@@ -69,8 +69,17 @@ def _instances(name, row, drain, gate, source, bulk):
     return lines
 
 
-def _bulk(row, default_n="vss", default_p="vdd"):
-    return default_p if row["device"].startswith("pfet") else default_n
+def _bulk(row, source):
+    """The row's well net: its own, its source's, or the substrate or vdd by flavour.
+
+    An nfet with a well other than vss sits in an isolated p-well (deep n-well on vdd).
+    """
+    well = row.get("well")
+    if well == "source":
+        return source
+    if well:
+        return well
+    return "vdd" if row["device"].startswith("pfet") else "vss"
 
 
 def ring(sizes, generator, source="design/osc_sizes.toml"):
@@ -87,32 +96,56 @@ def _core(sizes):
     for number, ((in_p, in_n), (out_p, out_n)) in enumerate(STAGES, start=1):
         tail = f"tail{number}"
         lines.append(f"* STAGE {number}")
-        lines += _instances(f"MD{number}P", sizes["pair"], out_n, in_p, tail, "vss")
-        lines += _instances(f"MD{number}N", sizes["pair"], out_p, in_n, tail, "vss")
+        lines += _device(f"MD{number}P", sizes["pair"], out_n, in_p, tail)
+        lines += _device(f"MD{number}N", sizes["pair"], out_p, in_n, tail)
         for side, out in (("P", out_p), ("N", out_n)):
             node = f"x{number}{side.lower()}"
-            lines += _instances(f"MN{number}{side}", sizes["diode"], "vdd", "vdd", node, node)
-            lines += _instances(f"MP{number}{side}", sizes["load"], out, "vbp", node, node)
-        lines += _instances(f"MT{number}", sizes["mirror_tail"], tail, "vbn", "vss", "vss")
+            lines += _device(f"MN{number}{side}", sizes["diode"], "vdd", "vdd", node)
+            lines += _device(f"MP{number}{side}", sizes["load"], out, "vbp", node)
+        lines += _device(f"MT{number}", sizes["mirror_tail"], tail, "vbn", "vss")
 
     lines.append("* REPLICA")
-    lines += _instances("MNR", sizes["replica_diode"], "vdd", "vdd", "xr", "xr")
-    lines += _instances("MPR", sizes["replica_load"], "vbp", "vbp", "xr", "xr")
-    if "replica_cascode" in sizes:
-        lines += _instances("MCR", sizes["replica_cascode"], "vbp", "vbn", "sr", "vss")
-        lines += _instances("MSR", sizes["replica_sink"], "sr", "vbn", "vss", "vss")
+    lines += _device("MNR", sizes["replica_diode"], "vdd", "vdd", "xr")
+    if "replica_return" in sizes:
+        # MPR's drain sits on a diode, and its current comes back into vbp through a pfet
+        # mirror against the sink, so MPR stays saturated where vbp runs close to xr
+        lines += _device("MPR", sizes["replica_load"], "rd", "vbp", "xr")
+        lines += _device("MRA", sizes["replica_return"], "rd", "rd", "vss")
+        lines += _device("MRB", sizes["replica_copy"], "rg", "rd", "vss")
+        lines += _device("MRG", sizes["replica_mirror"], "rg", "rg", "vdd")
+        lines += _device("MRH", sizes["replica_feed"], "vbp", "rg", "vdd")
     else:
-        lines += _instances("MSR", sizes["replica_sink"], "vbp", "vbn", "vss", "vss")
+        lines += _device("MPR", sizes["replica_load"], "vbp", "vbp", "xr")
+    if "start_copy" in sizes:
+        # The supply ramp lifts vbp with the x nodes, and the sink alone takes tens of
+        # microseconds to bring it down. While MRH's copy of MPR's current is under half of
+        # the sink, st is low, su high and MRS pulls vbp down.
+        lines.append("* START-UP AID")
+        lines += _device("MRJ", sizes["start_copy"], "st", "rg", "vdd")
+        lines += _device("MSJ", sizes["start_reference"], "st", "vbn", "vss")
+        lines += _device("MUN", sizes["start_inverter_n"], "su", "st", "vss")
+        lines += _device("MUP", sizes["start_inverter_p"], "su", "st", "vdd")
+        lines += _device("MRS", sizes["start_switch"], "vbp", "su", "vss")
+    if "replica_cascode" in sizes:
+        lines += _device("MCR", sizes["replica_cascode"], "vbp", "vbn", "sr")
+        lines += _device("MSR", sizes["replica_sink"], "sr", "vbn", "vss")
+    else:
+        lines += _device("MSR", sizes["replica_sink"], "vbp", "vbn", "vss")
 
     lines.append("* MIRROR AND BRANCH")
-    lines += _instances("MM1", sizes["mirror_input"], "vbn", "vbn", "vss", "vss")
+    lines += _device("MM1", sizes["mirror_input"], "vbn", "vbn", "vss")
     for name, row in sizes["branch"].items():
-        nodes = [row[key] for key in ("drain", "gate", "source")]
+        nodes = [row[key] for key in ("drain", "gate", "source")] + [_bulk(row, row["source"])]
         clash = set(nodes) & INNER_NODES
         if clash:
             raise ValueError(f"branch {name} uses inner nodes {sorted(clash)}")
-        lines += _instances(name.upper(), row, *nodes, _bulk(row))
+        lines += _instances(name.upper(), row, *nodes)
     return lines
+
+
+def _device(name, row, drain, gate, source):
+    """Instances of a row whose well follows the table."""
+    return _instances(name, row, drain, gate, source, _bulk(row, source))
 
 
 # OSCILLATOR
@@ -126,17 +159,17 @@ def _gain_stage(buffer, number, side, positive, negative):
     """NMOS pair on a PMOS mirror, its output rising when positive rises above negative."""
     mirror, tail, output = f"m{side}{number}", f"t{side}{number}", f"o{side}{number}"
     name = f"B{side.upper()}{number}"
-    lines = _instances(f"{name}P", buffer["pair"], mirror, positive, tail, "vss")
-    lines += _instances(f"{name}N", buffer["pair"], output, negative, tail, "vss")
-    lines += _instances(f"{name}D", buffer["mirror_diode"], mirror, mirror, "vdd", "vdd")
-    lines += _instances(f"{name}O", buffer["mirror_output"], output, mirror, "vdd", "vdd")
-    lines += _instances(f"{name}T", buffer["tail"], tail, "vbn", "vss", "vss")
+    lines = _device(f"{name}P", buffer["pair"], mirror, positive, tail)
+    lines += _device(f"{name}N", buffer["pair"], output, negative, tail)
+    lines += _device(f"{name}D", buffer["mirror_diode"], mirror, mirror, "vdd")
+    lines += _device(f"{name}O", buffer["mirror_output"], output, mirror, "vdd")
+    lines += _device(f"{name}T", buffer["tail"], tail, "vbn", "vss")
     return lines
 
 
 def _inverter(buffer, name, source, drain, kind="inverter"):
-    return (_instances(f"{name}N", buffer[f"{kind}_n"], drain, source, "vss", "vss")
-            + _instances(f"{name}P", buffer[f"{kind}_p"], drain, source, "vdd", "vdd"))
+    return (_device(f"{name}N", buffer[f"{kind}_n"], drain, source, "vss")
+            + _device(f"{name}P", buffer[f"{kind}_p"], drain, source, "vdd"))
 
 
 def _buffer(buffer):
@@ -170,9 +203,9 @@ def _buffer(buffer):
           ("BC9", "gate_up_series", first, "gate_up"),
           ("BC10", "clock_n", second, "gate_up_series")]
     for name, drain, gate, source in down:
-        lines += _instances(name, buffer["gate_n"], drain, gate, source, "vss")
+        lines += _device(name, buffer["gate_n"], drain, gate, source)
     for name, drain, gate, source in up:
-        lines += _instances(name, buffer["gate_p"], drain, gate, source, "vdd")
+        lines += _device(name, buffer["gate_p"], drain, gate, source)
     lines += _inverter(buffer, "BC11", "clock_n", "clock_p", kind="gate")
 
     lines.append("* OUTPUT INVERTER")

@@ -1,5 +1,6 @@
 """Size tables shared by the layout and schematic writers."""
 
+import re
 import tomllib
 from pathlib import Path
 
@@ -35,14 +36,17 @@ def devices(path):
 
 
 # OSCILLATOR SIZE TABLE
+LOOP_ROLES = ("replica_return", "replica_copy", "replica_mirror", "replica_feed")
 ROLES = ("pair", "diode", "load", "replica_diode", "replica_load", "replica_sink",
          "mirror_input", "mirror_tail")
-OPTIONAL_ROLES = ("replica_cascode",)
+START_ROLES = ("start_copy", "start_reference", "start_inverter_n", "start_inverter_p", "start_switch")
+OPTIONAL_ROLES = ("replica_cascode",) + LOOP_ROLES + START_ROLES
 BUFFER_ROLES = ("pair", "mirror_diode", "mirror_output", "tail", "inverter_n", "inverter_p",
                 "gate_n", "gate_p", "driver_n", "driver_p")
 DEVICE_KEYS = {"device", "width", "length", "count"}
 BRANCH_KEYS = DEVICE_KEYS | {"drain", "gate", "source"}
-OPTIONAL_KEYS = {"series"}
+OPTIONAL_KEYS = {"series", "well"}  # well: a net, or "source" for the string's own source
+NET = re.compile(r"[a-z][a-z0-9_]*")
 
 
 def _device_row(path, name, row, keys):
@@ -59,6 +63,8 @@ def _device_row(path, name, row, keys):
         value = row.get(key, 1)
         if not isinstance(value, int) or isinstance(value, bool) or value < 1:
             raise TableError(f"{path}: {name}.{key} is {value!r}")
+    if "well" in row and not (isinstance(row["well"], str) and NET.fullmatch(row["well"])):
+        raise TableError(f"{path}: {name}.well is {row['well']!r}")
     return {"series": 1, **row}
 
 
@@ -73,6 +79,13 @@ def osc_sizes(path=None, text=None):
     missing = set(ROLES) - set(data)
     if unknown or missing:
         raise TableError(f"{label}: unknown roles {sorted(unknown)} or missing {sorted(missing)}")
+    loop = [role for role in LOOP_ROLES if role in data]
+    if loop and len(loop) != len(LOOP_ROLES):
+        raise TableError(f"{label}: the replica loop needs all of {list(LOOP_ROLES)}, not only {loop}")
+    start = [role for role in START_ROLES if role in data]
+    if start and (len(start) != len(START_ROLES) or not loop):
+        raise TableError(f"{label}: the start-up aid needs the replica loop and all of "
+                         f"{list(START_ROLES)}, not only {start}")
     sizes = {role: _device_row(label, role, data[role], DEVICE_KEYS)
              for role in ROLES + tuple(role for role in OPTIONAL_ROLES if role in data)}
     branch = data.get("branch", {})

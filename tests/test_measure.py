@@ -94,6 +94,51 @@ def test_stopped_ring_reads_zero():
     assert measure.settled_window(time, small, 8).freq == 0.0
 
 
+def drifting_taps(freq, rate_deg, tap=1, stop=8e-6, step=2e-10):
+    """Six taps at a settled amplitude, one of them 1 degree late and sliding rate_deg a period."""
+    time = np.arange(0, stop, step)
+    periods = time * freq
+    taps = []
+    for index in range(6):
+        lag = 60 * index + ((1 + rate_deg * periods) if index == tap else 0)
+        taps.append(0.3 + 0.25 * np.sin(2 * np.pi * periods - np.deg2rad(lag)))
+    return time, taps
+
+
+@pytest.mark.parametrize("rate, settles", [(0.09, True), (0.11, False)])
+@pytest.mark.parametrize("tap", [1, 4])
+def test_phase_drift_just_inside_and_past_the_settle_rule(rate, settles, tap):
+    # 0.1 degree a period is the rule; the drifting tap is tap1 or tap4 (both orders)
+    time, taps = drifting_taps(5e6, rate, tap=tap)
+    signal = taps[0] - taps[3]
+    if settles:
+        window = measure.settled_window(time, signal, 8, taps=taps)
+        assert window.freq == pytest.approx(5e6, rel=1e-4)
+    else:
+        with pytest.raises(measure.MeasureError, match="tap phase"):
+            measure.settled_window(time, signal, 8, taps=taps)
+
+
+def test_phase_rule_waits_for_the_drift_to_end():
+    # the tap slides 1 degree a period for the first 2 us and then holds still
+    freq, step = 5e6, 2e-10
+    time = np.arange(0, 8e-6, step)
+    periods = time * freq
+    slide = np.minimum(periods, 10.0)
+    taps = [0.3 + 0.25 * np.sin(2 * np.pi * periods - np.deg2rad(60 * index + (slide if index == 2 else 0)))
+            for index in range(6)]
+    window = measure.settled_window(time, taps[0] - taps[3], 8, taps=taps)
+    assert window.start >= 2e-6
+    assert measure.settled_window(time, taps[0] - taps[3], 8).start < 1e-6
+
+
+def test_phase_rule_with_a_garbled_tap_fails():
+    time, taps = drifting_taps(5e6, 0.0)
+    taps[5] = np.full_like(time, 0.3)
+    with pytest.raises(measure.MeasureError, match="tap phase"):
+        measure.settled_window(time, taps[0] - taps[3], 8, taps=taps)
+
+
 def test_crossings_of_a_ramp():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     signal = np.array([-1.0, 1.0, -1.0, 3.0])
@@ -113,7 +158,16 @@ def test_read_waveform(tmp_path):
     assert wave["v(tap3)"].tolist() == [0.2, 0.1, 0.0]
 
 
+def test_read_waveform_keeps_the_later_of_two_last_rows_at_one_time(tmp_path):
+    # ngspice can end a run with a step shorter than the printed precision of its time
+    path = write(tmp_path / "w.txt", " time v(tap0)\n 0 0.1\n 1e-9 0.2\n 1e-9 0.25\n")
+    time, wave = measure.read_waveform(path, ["v(tap0)"])
+    assert time.tolist() == [0, 1e-9]
+    assert wave["v(tap0)"].tolist() == [0.1, 0.25]
+
+
 @pytest.mark.parametrize("text, message", [
+    (" time v(tap0) v(tap3)\n 0 0.1 0\n 1 0.2 0\n 1 0.25 0\n 2 0.3 0\n", "time does not increase"),
     (" time v(tap0)\n 0 0.1\n 1 0.2\n", "no column"),
     (" time v(tap0) v(tap3)\n 0 0.1 0.2\n 1 0.2 x\n", "could not convert"),
     (" time v(tap0) v(tap3)\n 0 0.1 0.2\n 1 0.2\n", "rows do not match"),
@@ -133,9 +187,11 @@ def test_missing_waveform_fails(tmp_path):
 def test_tempco_from_files(tmp_path):
     for temp in measure.TEMPCO_TEMPS:
         freq = 6e6 * (1 + 1e-4 * (temp - 27))
-        time, wave = ring_wave(freq, 0.3, grow=2e6, stop=6e-6)
-        rows = "\n".join(f" {t:.9e} {v / 2:.9e} {-v / 2:.9e}" for t, v in zip(time, wave))
-        write(tmp_path / f"tempco_{temp}.txt", " time v(tap0) v(tap3)\n" + rows + "\n")
+        taps = [ring_wave(freq, 0.15, grow=2e6, stop=6e-6, phase=0.3 - np.deg2rad(60 * index))
+                for index in range(6)]
+        columns = np.column_stack([taps[0][0]] + [wave for _, wave in taps])
+        header = " time " + " ".join(f"v(tap{index})" for index in range(6))
+        np.savetxt(tmp_path / f"tempco_{temp}.txt", columns, fmt="% .9e", header=header, comments="")
     freqs, ppm = measure.tempco(tmp_path)
     assert freqs[120] == pytest.approx(6e6 * 1.0093, rel=1e-5)
     # (f(120) - f(0)) / (f(27) x 120) with f linear in T at 100 ppm per degree
@@ -331,6 +387,15 @@ def test_tran_stopped_ring_prints_failing_figures(tmp_path, monkeypatch, capsys)
     assert {name: float(value) for name, value in printed.items()} == pytest.approx(dict(
         freq_mhz=0, duty_pct=100, clk_high_v=0.9, clk_low_v=0.9, fft_freq_mhz=0, fft_error_pct=100,
         phase_error_deg=60, idd_ua=0.65, iref_headroom_v=0.3))
+
+
+def test_tran_stopped_ring_with_clk_low_fails_phase_and_duty(tmp_path):
+    # the plan's review, finding 19: a stopped ring never reads 0 for the phase
+    figures = measure.tran(write_tran(tmp_path, swing=0.0, clock={"high": 0.0, "low": 0.0}))
+    assert figures["freq_mhz"] == 0
+    assert figures["phase_error_deg"] == measure.STOPPED_PHASE_DEG > 3
+    assert figures["duty_pct"] == 0
+    assert figures["fft_error_pct"] == 100
 
 
 def test_tran_main_reads_the_supply(tmp_path, monkeypatch, capsys):

@@ -113,6 +113,80 @@ def test_replica_cascode():
     assert not instances(ring_text(), "MCR")
 
 
+# WELLS AND REPLICA LOOP
+LOOP = "".join(f"\n[{role}]\ndevice = \"{device}\"\nwidth = {width}\nlength = {length}\ncount = 1\n"
+               for role, device, width, length in (
+                   ("replica_return", "nfet_01v8_lvt", 2, 4), ("replica_copy", "nfet_01v8_lvt", 2, 4),
+                   ("replica_mirror", "pfet_01v8_lvt", 1, 10), ("replica_feed", "pfet_01v8_lvt", 1, 10)))
+
+
+def test_pair_well_on_a_named_net():
+    # the pair's isolated p-well on iref; the tails and MM1 stay on the substrate
+    text = ring_text(replace("length = 0.5\ncount = 2", 'length = 0.5\ncount = 2\nwell = "iref"'))
+    for stage in (1, 2, 3):
+        for side in "PN":
+            assert {line.split()[4] for line in instances(text, f"MD{stage}{side}")} == {"iref"}
+        assert {line.split()[4] for line in instances(text, f"MT{stage}")} == {"vss"}
+    assert instances(ring_text(), "MD1P")[0].split()[4] == "vss"
+
+
+def test_branch_well_on_its_source():
+    text = ring_text(replace('source = "vbn"', 'source = "vbn"\nwell = "source"'))
+    # the sample's pass device MI3 runs from iref to vbn
+    passes = [line for line in text.splitlines() if line.startswith("XMI3_")]
+    assert passes and {tuple(line.split()[3:5]) for line in passes} == {("vbn", "vbn")}
+    assert {line.split()[4] for line in text.splitlines() if line.startswith("XMI1_")} == {"vss"}
+
+
+@pytest.mark.parametrize("well", ['"Iref"', '"tap 0"', "3", '""'])
+def test_garbled_well_fails(well):
+    with pytest.raises(table.TableError, match="well"):
+        ring_text(replace("length = 0.5\ncount = 2", f"length = 0.5\ncount = 2\nwell = {well}"))
+
+
+def test_replica_loop():
+    text = ring_text(SAMPLE + LOOP)
+    loads = {tuple(line.split()[1:5]) for line in instances(text, "MPR")}
+    assert loads == {("rd", "vbp", "xr", "xr")}
+    assert instances(text, "MRA")[0].split()[1:5] == ["rd", "rd", "vss", "vss"]
+    assert instances(text, "MRB")[0].split()[1:5] == ["rg", "rd", "vss", "vss"]
+    assert instances(text, "MRG")[0].split()[1:5] == ["rg", "rg", "vdd", "vdd"]
+    assert instances(text, "MRH")[0].split()[1:5] == ["vbp", "rg", "vdd", "vdd"]
+    assert instances(text, "MSR")[0].split()[1:5] == ["vbp", "vbn", "vss", "vss"]
+    # without the loop MPR is the diode on vbp
+    assert instances(ring_text(), "MPR")[0].split()[1:5] == ["vbp", "vbp", "xr", "xr"]
+    assert not instances(ring_text(), "MRA")
+
+
+START = "".join(f"\n[{role}]\ndevice = \"{device}\"\nwidth = {width}\nlength = {length}\ncount = 1\n"
+                for role, device, width, length in (
+                    ("start_copy", "pfet_01v8_lvt", 1, 10), ("start_reference", "nfet_01v8_lvt", 2, 8),
+                    ("start_inverter_n", "nfet_01v8", 0.42, 1), ("start_inverter_p", "pfet_01v8_lvt", 0.42, 1),
+                    ("start_switch", "nfet_01v8", 0.42, 1)))
+
+
+def test_start_up_aid():
+    text = ring_text(SAMPLE + LOOP + START)
+    assert instances(text, "MRJ")[0].split()[1:5] == ["st", "rg", "vdd", "vdd"]
+    assert instances(text, "MSJ")[0].split()[1:5] == ["st", "vbn", "vss", "vss"]
+    assert instances(text, "MUN")[0].split()[1:5] == ["su", "st", "vss", "vss"]
+    assert instances(text, "MUP")[0].split()[1:5] == ["su", "st", "vdd", "vdd"]
+    assert instances(text, "MRS")[0].split()[1:5] == ["vbp", "su", "vss", "vss"]
+    assert not instances(ring_text(SAMPLE + LOOP), "MRS")
+
+
+@pytest.mark.parametrize("text", [SAMPLE + START, SAMPLE + LOOP + START[:START.index("[start_switch]")]])
+def test_start_up_aid_without_its_parts_fails(text):
+    with pytest.raises(table.TableError, match="start-up aid"):
+        ring_text(text)
+
+
+def test_part_of_the_replica_loop_fails():
+    part = LOOP[:LOOP.index("[replica_feed]")]
+    with pytest.raises(table.TableError, match="replica loop"):
+        ring_text(SAMPLE + part)
+
+
 # OSCILLATOR
 BUFFER = (CASES / "buffer_sample.toml").read_text()
 

@@ -9,24 +9,28 @@ device = "nfet_01v8_lvt"
 width = 2
 length = 0.5
 count = 16
+well = "source"
 
 [load]
 device = "pfet_01v8_lvt"
 width = 4
 length = 4
 count = 4
+well = "source"
 
 [replica_diode]
 device = "nfet_01v8_lvt"
 width = 2
 length = 0.5
 count = 4
+well = "source"
 
 [replica_load]
 device = "pfet_01v8_lvt"
 width = 4
 length = 4
 count = 2
+well = "source"
 
 [replica_sink]
 device = "nfet_01v8_lvt"
