@@ -1,0 +1,45 @@
+BUILD := ../../build/study/stage_lock
+DEPENDS := probe.py ../../benches/tempco.spice ../../benches/bench_cells.spice ../../goolip/netlist.py ../../goolip/measure.py
+SCREEN := tt:27:1,tt:27:-1,ss:0:1,ss:0:-1,ff:120:1,ff:120:-1
+CHOSEN := $(SCREEN),tt:0:1,tt:0:-1,tt:120:1,tt:120:-1,ss:27:1,ss:27:-1,ss:120:1,ss:120:-1,ff:0:1,ff:0:-1,ff:27:1,ff:27:-1,sf:27:1,sf:27:-1,fs:27:1,fs:27:-1
+FIXED := $(shell for c in tt ss ff; do for t in 0 27 60 80 100 120; do printf "%s:%s:1," $$c $$t; done; done | sed 's/,$$//')
+EDGE := tt:27:1,ss:0:1,ff:120:1,fs:0:1,fs:120:1,sf:0:1
+WORKERS ?= 4
+
+# FIGURES
+all: $(BUILD)/attempts.txt $(BUILD)/chosen.txt $(BUILD)/hand_law.txt
+	@cat $^
+
+# Each attempt at the three screening points with both kicks; the chosen stage at 11 points.
+$(BUILD)/attempts.txt: candidates/attempts.toml candidates/base_cc0ceae.toml $(DEPENDS) | $(BUILD)
+	python3 probe.py $< $(SCREEN) $(WORKERS) > $@.partial
+	mv $@.partial $@
+
+$(BUILD)/chosen.txt: candidates/chosen.toml ../../design/osc_sizes.toml $(DEPENDS) | $(BUILD)
+	python3 probe.py $< $(CHOSEN) $(WORKERS) > $@.partial
+	mv $@.partial $@
+
+$(BUILD)/hand_law.txt: hand_law.py ../../design/osc_sizes.toml $(DEPENDS) | $(BUILD)
+	python3 $< > $@.partial
+	mv $@.partial $@
+
+# TAIL LAW
+# Runs at fixed tails, committed as fixed_tails.txt; then the branch search that reads them.
+fixed: candidates/fixed_tails.toml $(DEPENDS)
+	echo "# Written by study/stage_lock/probe.py from candidates/fixed_tails.toml (make fixed)" > fixed_tails.partial
+	python3 probe.py $< $(FIXED) $(WORKERS) >> fixed_tails.partial
+	mv fixed_tails.partial fixed_tails.txt
+
+search: fixed_tails.txt branch_search.py branch.py
+	python3 branch_search.py fixed_tails.txt fine $(WORKERS) | head -12
+	python3 branch_search.py fixed_tails.txt scaled $(WORKERS) 0.862069 | head -12
+
+# START-UP
+# The whole oscillator from the supply ramp on the tran bench, at the corners where vbp settles last.
+startup: candidates/chosen.toml startup.py | $(BUILD)
+	python3 startup.py $< $(EDGE) 32 $(WORKERS)
+
+$(BUILD):
+	mkdir -p $@
+
+.PHONY: all fixed search startup
