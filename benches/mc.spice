@@ -20,7 +20,7 @@ ikick 0 tap0 pwl(0 0 50n 0 55n 20n 75n 20n 80n 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 5u 0 1n
+tran 1n 10u 0 2n
 wrdata tran.txt v(clk) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) i(vdd) i(v.xreference.vsense) v(iref)
 .endc
 
