@@ -42,4 +42,10 @@ startup: candidates/chosen.toml startup.py | $(BUILD)
 $(BUILD):
 	mkdir -p $@
 
-.PHONY: all fixed search startup
+.PHONY: all fixed search startup settling
+
+# SETTLING
+# The tempco bench's first window against the end of a 24 us run, and the time step.
+settling: candidates/chosen.toml settling.py | $(BUILD)
+	python3 settling.py $< chosen box $(WORKERS)
+	python3 settling.py $< chosen step $(WORKERS)
