@@ -283,26 +283,16 @@ reviewer's other figures were read and not rerun.
        each half is a single-ended three-inverter ring and the common mode
        is not suppressed.
      - serious
-     - None yet. The project's lock probe (18 sizings of tail, pair, a
-       cross-coupled latch on its own tail and native load diodes) found
-       none that locks at tt 27 °C, ss 0 °C and ff 120 °C together. Tails of 3.6 µm lock at tt
-       and ff (2.9° and 0.1°) but keep 54.6° at ss 0 °C, where the tail
-       node stays at 46 mV; wider pairs cut the ss error to 7.5 to 41° only
-       at 2.1 to 4.3 MHz, or stop the ring at ff 120 °C; the latch brings
-       the error to 10 to 15° at about half the frequency; native diodes
-       lift vbp at ss 0 °C to 385 mV but leave 22 to 59°. The halves lock
-       exactly where a stage's common-mode gain is under 2 (the gain probe
-       gives 0.13 to 9.1 over tt, ss and ff). A stage whose tail limits at
-       every corner needs about 100 mV of tail headroom at ss and 0 °C;
-       with MP kept near saturation the present stack then needs 0.959 V
-       against 0.9 V. Shorter MN, four pair devices a side and the pair's
-       body on its tail lift the tail node at ss 0 °C by at most 8 mV
-       (``probes/lock_stack.toml``). The fix is a change of the stage and will
-       be reviewed before it is sized.
-     - ``goolip:case:antiphase_lock``; lock probe
-       (``make -C study/compensation_structure lock``) and the study's
-       ``phase_error_deg`` figure; ``osc:spec:tap_phase`` with the tran
-       bench
+     - The stage was changed (commit 75021d4): saturated tails that stay above
+       4kT/q while a stage switches, a load limit of about half the tail, the
+       pair's wells on iref, a replica loop that keeps MPR saturated and a
+       branch whose share falls with temperature (``doc/studies/stage_lock.rst``).
+       The tran bench gives at most 0.30° at tt, ss and ff at 0, 27 and 120 °C
+       and at most 0.73° at the 15 points, with both kicks.
+     - Rows ``tap_phase``, ``tap_phase_kick_tt``, ``tap_phase_kick_ss`` and
+       ``tap_phase_kick_ff`` on the schematic (run: ``signoff sim
+       signoff/osc.toml tran --schematic`` at commit 75021d4); the
+       ``load_pmos_2x`` fault; ``make -C study/stage_lock``
    * - 18
      - The bench's tap loads flattered the tempco
      - The tempco bench biased the buffer and slice input pairs from ideal
@@ -476,3 +466,137 @@ tt 27 °C and all 4 at tt 120 °C; no glitch from the C-element wherever both in
 move. The copies on stages 1 and 2 keep the tap error at ff and fs at 120 °C at 0.0°
 and 0.1°, against 1.8° and 0.9° without them.
 
+
+Review of the stage change
+--------------------------
+
+The tail-limited stage with its replica loop and new branch changes the
+architecture, so one reviewer that had no part in it got only the statement of work
+and the design note of the change, with the ring and oscillator netlists, the size
+table and the benches that the note names, as they stood before the start-up aid was
+added (the design of commit 75021d4 without MRJ, MSJ, MUN, MUP and MRS, with MN and MI1
+in 16 and 64 units, and the tran bench's kick at 40 µs). It ran operating points at 12 corner and
+temperature points, 3 µs transients of the ring core and of the oscillator from their
+operating points, and AC runs of the replica loop with the loop broken at MPR's gate.
+It did not run the supply-ramp bench, extraction or Monte Carlo, and took its mismatch
+sigmas from the kit's Pelgrom slopes (13.89 mV·µm for pfet_01v8_lvt, 5.46 for
+nfet_01v8_lvt). It reported six findings. The project reran the supply figure of
+finding 34 on its own bench; the reviewer's other figures were read and not rerun.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 34 8 22 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 32
+     - An offset of the loop's pfet mirror moves the load limit
+     - MRG and MRH (1/10, 10 µm² each) give the pair a sigma of about 6.2 mV,
+       and the loop sets MPR's current to MSR's times their current ratio.
+       At tt and 27 °C, +6.2 mV at MRH's gate raises the frequency 29%,
+       +18.6 mV stops the ring (also at ss and 0 °C), and −18.6 mV puts the
+       tails in triode (34 mV) at 4.43 MHz.
+     - serious
+     - None yet. A loop 4 times larger in gate area (MRG and MRH 2/20, MRA
+       and MRB 4/8) settled too slowly for the tran bench's kick (4.7° at fs
+       and 27 °C; ``startup.py`` with ``candidates/loop_size.toml``, candidate
+       larger_loop, on the design of commit 75021d4). Taking the mirrors
+       out of the ratio (MSR on MPR's drain, an amplifier on vbp) was
+       proposed; a source follower cannot serve both ss 0 °C and ff 120 °C.
+       The mismatch window of the stage is the next issue's work.
+     - ``goolip:case:replica_offset``; mc bench (``osc:spec:freq_spread``)
+   * - 33
+     - No frequency margin for the tap wiring
+     - The oscillator runs at 5.45 MHz at tt and 27 °C, 9% above the 5 MHz
+       row; 3 fF added to each tap gives 4.0 MHz on the ring core.
+     - serious
+     - None yet. Wider tails (2.9 µm) run at 7.03 MHz but draw 1.234 µA at
+       ff and 27 °C, because the buffer's supply follows the frequency
+       (the same run, candidate larger_loop_wide_tails). The issue that
+       takes the wiring margin (plan's review, finding 18) holds this.
+     - ``goolip:case:wiring_margin``
+   * - 34
+     - Supply margin at ff and 27 °C
+     - The reviewer counted 888 nA into vdd plus 299 nA from the bench's
+       reference supply, 1187 nA against 1.2 µA.
+     - minor
+     - The row counts the current into vdd plus the 150 nA delivered into
+       iref, not the reference mirror's own diode. Counted so, the tran bench
+       gives at most 1.055 µA at 27 °C, at ff, 12% under the row. The
+       buffer's wiring term (finding 30) still comes with the layout.
+     - Row ``supply_current`` (run: ``signoff sim signoff/osc.toml tran
+       --schematic`` at commit 75021d4)
+   * - 35
+     - The pair wells are forward biased most when cold, and the vertical
+       NPN is not modelled
+     - The iref pin sits 0.44 V above the tail node at ss and 0 °C (0.53 V
+       at its peak while switching) and −0.03 V at ff and 120 °C. The n+
+       source and drain in the p-well over the deep n-well form an NPN that
+       the netlist lacks; the model's junction current reaches 25 nA only
+       under finding 32's −3 sigma case.
+     - minor
+     - None yet. The wells' bound under mismatch is the next issue's work,
+       and the deep n-well devices are checked in the extracted netlist.
+     - Next issue (the wells); part 3 extraction
+   * - 36
+     - MI3 never reaches its mirror share
+     - nb sits at 40 mV at ss and 0 °C, 13 mV at tt and 27 °C and 1 to 2 mV
+       at 120 °C, so MI2 alone sets the branch current, and the note said
+       otherwise.
+     - minor
+     - The notes now say that MI2 limits over the whole range; the hand law
+       puts MI2's takeover near −33 °C.
+     - Hand law in ``doc/osc.rst`` (``make -C study/stage_lock``)
+   * - 37
+     - The start-up margin rested on a fixed kick time, and the notes
+       disagreed on the settling time
+     - The note gave 36 µs for vbp at ss and 0 °C, the bench comment 16 µs,
+       and the kick came at 40 µs.
+     - minor
+     - The start-up aid MRJ, MSJ, MUN, MUP and MRS pulls vbp down after the
+       ramp; vbp comes within 1% of its level 15 to 19 µs after the ramp at
+       tt 27 °C, ss 0 °C, sf 0 °C, ff 120 °C and fs at 0 and 120 °C, and the
+       kick moved to 25 µs. The settle rule also waits for the tap phase.
+     - Tran bench at the 15 points; ``make -C study/stage_lock startup``
+
+The reviewer also ran cases that held: the replica loop has 23 to 40 dB of DC gain,
+a unity-gain frequency of 37 to 53 kHz and 83 to 90° of phase margin at tt 27 °C,
+ss 0 °C, ff 120 °C and fs 120 °C, with the ring running; MPR keeps at least 0.22 V
+and MRH at least 0.17 V across them; the nominal tail minimum is 117 mV at ss 0 °C
+and 127 mV at tt 27 °C. The loop's finite gain leaves MPR's current at 0.945 of
+MSR's at fs and 120 °C, which adds to finding 32.
+
+The plan's own review of the stage change (architecture review, section Stage
+change, findings 15 to 19 there) is covered as follows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34
+
+   * - Plan finding
+     - Case
+     - Covered by
+   * - 15
+     - The cross corners stop the ring; vbp at sf 0 °C; no bench at 90 °C
+     - The tran bench runs, locks and keeps its rows at sf and fs at 0, 27 and
+       120 °C, and the gain bench gives at least 9.3 (fs, 0 °C) (runs at
+       commit 75021d4). The points at 60 and 90 °C and vbp at sf 0 °C come
+       with the next issue.
+   * - 16
+     - Mismatch moves the load-to-tail ratio out of its window
+     - Next issue; ``goolip:case:replica_offset`` and finding 32
+   * - 17
+     - The supply table left out the tap-balance copies
+     - The tran bench measures the whole oscillator with its copies: at most
+       1.055 µA at 27 °C (ff), 12% under the row (row ``supply_current``)
+   * - 18
+     - The bare core already spends the load budget
+     - Finding 33; ``goolip:case:wiring_margin``, the issue on wiring margin
+   * - 19
+     - A stopped ring must not pass the phase row
+     - ``tests/test_measure.py`` (a stopped ring gives phase 60° and duty 0 or
+       100%); the ``load_pmos_2x`` fault reads 52 to 60° on its copy

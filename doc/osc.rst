@@ -2,22 +2,24 @@ Oscillator
 ==========
 
 The oscillator is a three-stage differential ring in 0.9 V sky130, biased from the
-150 nA that flows into iref. Each stage is an nfet_01v8_lvt pair on a mirror tail,
-loaded on each side by a diode-connected nfet_01v8_lvt from vdd to node x and a long
-pfet_01v8_lvt from x to the output, with its gate on vbp. A replica half-stage sets
-vbp. Two diodes beside the mirror input take a share of iref that grows with
-temperature, so that the mirror current falls as the ring would otherwise speed up. A
-buffer takes both clock edges from the crossings of stage 3's two outputs and drives a
-rail-to-rail clk.
+150 nA that flows into iref. Each stage is an nfet_01v8_lvt pair on a saturated mirror
+tail, loaded on each side by a diode-connected nfet_01v8_lvt from vdd to node x and a
+long pfet_01v8_lvt from x to the output, with its gate on vbp. A replica half-stage
+with a small current loop sets vbp so that one load can carry only about half of the
+tail, so the stage is tail-limited and its two halves lock in antiphase. The pair sits
+in isolated p-wells tied to the iref pin. A compensation branch beside the mirror
+input takes a share of iref that falls with temperature, so that the tails rise as the
+ring's swing grows. A buffer takes both clock edges from the crossings of stage 3's
+two outputs and drives a rail-to-rail clk.
 
 Two schematics are written by ``netlist/osc.py`` from ``design/osc_sizes.toml``: the
 ring core (``cells/ring.spice``), which the tempco bench measures, and the oscillator
 (``cells/osc.spice``), which is the ring core with the buffer and which the tran, gain
 and mc benches measure. Neither is laid out yet (part 3). On the schematic the
-oscillator meets the frequency, supply, clk level, headroom, gain and FFT rows, and
-misses the tempco, tap phase, duty and spread rows, mostly because the two halves of
-the ring do not lock (see Lock of the two halves). The structure was chosen among
-three candidates in ``doc/studies/compensation_structure.rst``.
+oscillator meets the frequency, supply, tap phase, duty, clk level, headroom, gain and
+FFT rows, and misses the tempco row at ss and the spread row. The stage was chosen in
+``doc/studies/stage_lock.rst``, and the structure before it in
+``doc/studies/compensation_structure.rst``.
 
 Ports
 -----
@@ -66,17 +68,22 @@ Ring core
      - nfet_01v8_lvt
      - 0.42/0.5
      - 2 per side
-     - pair, drain at the output, source on the stage tail
+     - pair, drain at the output, source on the stage tail, isolated p-well on iref
    * - MN
      - nfet_01v8_lvt
-     - 20/1
-     - 16 per side
+     - 40/1
+     - 8 per side
      - drain and gate at vdd, source and isolated p-well at x
    * - MP
      - pfet_01v8_lvt
      - 3.2/4
      - 4 per side
      - source and n-well at x, gate at vbp, drain at the output
+   * - MT
+     - nfet_01v8_lvt
+     - 2.5/4
+     - 6 per stage
+     - stage tail, gate at vbn
    * - MNR
      - nfet_01v8_lvt
      - 13/1
@@ -84,43 +91,63 @@ Ring core
      - replica diode from vdd to xr, p-well at xr
    * - MPR
      - pfet_01v8_lvt
-     - 5.8/4
+     - 5.0/4
      - 1
-     - replica load from xr, gate and drain at vbp
+     - replica load from xr, gate at vbp, drain at rd
+   * - MRA, MRB
+     - nfet_01v8_lvt
+     - 2/4
+     - 1 each
+     - MRA diode at rd, MRB copies it into rg
+   * - MRG, MRH
+     - pfet_01v8_lvt
+     - 1/10
+     - 1 each
+     - MRG diode at rg, MRH copies it into vbp
    * - MSR
      - nfet_01v8_lvt
-     - 3.2/4
-     - 1
+     - 3.45/4
+     - 1 string of 2 in series
      - replica sink from vbp, gate at vbn
+   * - MRJ, MSJ
+     - pfet_01v8_lvt, nfet_01v8_lvt
+     - 1/10, 3.45/4
+     - 1, 1 string of 4 in series
+     - start-up sense node st: MRJ copies MRH, MSJ sinks half of MSR
+   * - MUN, MUP
+     - nfet_01v8, pfet_01v8_lvt
+     - 0.42/1
+     - 1 each
+     - inverter from st to su
+   * - MRS
+     - nfet_01v8
+     - 0.42/1
+     - 1
+     - start-up switch from vbp to vss, gate at su
    * - MM1
      - nfet_01v8_lvt
      - 2/4
      - 8
      - mirror diode at vbn
-   * - MT
-     - nfet_01v8_lvt
-     - 4.1/4
-     - 6 per stage
-     - stage tail, gate at vbn
    * - MI1
      - nfet_01v8_lvt
-     - 8/1
-     - 2
-     - pass device from iref to vbn, gate at vdd
+     - 80/1
+     - 16
+     - diode from iref to vbn, isolated p-well at vbn
    * - MI2
      - nfet_01v8
-     - 4.8/1
+     - 0.84/6
      - 1
-     - diode at vbn
+     - from vbn to nb, gate at iref
    * - MI3
      - nfet_01v8_lvt
-     - 4/0.5
-     - 4 strings of 4 in series
-     - diode at vbn
+     - 1.8/4
+     - 4
+     - from nb to vss, gate at vbn
 
-MN and MNR are drawn as 16 units of 20 µm and 4 units of 13 µm. Until commit 5ee77ae
-they were 80 and 13 units of 4 µm, with the same widths and ratio. The fewer units cut
-the ring core from 576 to 192 devices and the tempco bench's time about threefold.
+MN and MI1 are drawn as 8 units of 40 µm and 16 units of 80 µm. The fewer units cut
+the tran bench's time by about a quarter against 16 and 64 units of 20 µm (same widths).
+Until commit 5ee77ae MN was 80 units of 4 µm.
 
 Buffer
 ------
@@ -190,212 +217,191 @@ and the first inverter's threshold is thin at fs and 120 °C and under mismatch 
 Monte Carlo), 2 fF of wiring on a gain stage output stops clk, because about 20 nA
 charges it, and one device's mismatch moves the duty out of the row where the halves
 lock. A stronger stage 3 buffer with lighter copies runs with that wiring but costs
-tap balance (``doc/studies/buffer.rst``), so the buffer is sized again with the stage
-change of finding 17.
+tap balance (``doc/studies/buffer.rst``). The buffer was not resized with the stage
+of commit 75021d4, and these margins have not been rerun on it.
 
 Lock of the two halves
 ----------------------
 
-The ring does not yet work as a differential ring. Its tails run in triode and
-can sink about twice one load's limit, so each half of the ring (taps 0, 4 and 2, and
-taps 3, 1 and 5) is a single-ended ring of three inverters, and the two halves are tied
-only through the common tail nodes. They settle at a phase that depends on the
-corner and the temperature, not at 180°: at tt and 27 °C the worst tap spacing is
-51° from 60°, at ss and 0 °C 62°, and only at ff and 120 °C, where the tails
-limit, 0.5° (run: ``make -C study/compensation_structure lock`` at commit
-52e7a2d, probe ``base_design``). The tran bench of the oscillator gives 34 to 68°
-at every point except ff and 120 °C (1.6°) and fs at 0 and 120 °C (4.6° and 0.6°)
-(run: ``signoff run signoff/osc.toml`` at commit 5ee77ae). The halves lock where a stage's common-mode gain
-at the balanced point is under 2, which holds only at 120 °C at tt and ff (gain
-probe, same run). The specification allows 3°. The frequency also
-jumps where the halves change their lock state, which is what now breaks the
-tempco row (see the bench below). This is finding 17 of ``doc/design_review.rst``
-and the pending case ``goolip:case:antiphase_lock``. The lock probe and what it
-showed are in ``doc/studies/compensation_structure.rst``. The rest of this note
-describes the ring as it is.
+Each half of the ring (taps 0, 4 and 2, and taps 3, 1 and 5) is a single-ended ring
+of three inverters, and only the shared tails tie the two halves together. Before
+XX
+so each stage passed its common mode and the halves settled 30 to 68° away from
+antiphase (design review, finding 17). Now every tail stays saturated, also while its
+stage switches, and the load limit is about half the tail. A stage then has a
+common-mode gain of at most 0.59 in magnitude and a differential gain of 10 to 32 at
+the balanced point, and the halves lock within 0.3° on the tran bench at tt, ss and ff
+at 0, 27 and 120 °C and within 0.73° at sf and fs (see Tran bench). The study behind the stage is ``doc/studies/stage_lock.rst``.
 
-Regime
-------
+Stage and bias
+--------------
 
-The ring works at the point where one load can just carry half of the tail. The
-replica fixes the product of MP's capacity and the branch current (see the load law
-below), and MNR, MPR and MSR are sized so that this limit is about 85 nA per side at
-tt and 27 °C, while the tails could sink about 160 nA. At balance each side therefore
-runs at its load's limit, so the gain at the balanced point is high (between 4.8 and 47
-at the 15 corner and temperature points, from an AC probe of stage 1 with its inputs
-held at the balanced level). When a stage switches, the side that turns on pulls its
-output down to the tail, which sits in triode 35 to 60 mV above vss, and the side that
-turns off charges to x at the load's limit. The swing is therefore about 0.6 V, close
-to rail to rail. From 0 to 120 °C it grows 5% at tt and 16% at ss, and at ff it falls
-above 90 °C.
-
-The tails carry the load currents rather than set them, so their headroom rule from
-the design review (4kT/q on every tail at ss and 0 °C) was replaced by two others.
-This holds up to about 90 °C. At 120 °C the tail node rises to 0.24 to 0.36 V and the
-tails limit, and at ff and 120 °C a stage carries 143.8 nA (design review,
-finding 21).
-The replica sink MSR sets the current and must stay saturated, so vbp keeps at least
-4kT/q above vss. The tails must keep a capacity of about twice the load limit at every
-corner, so that the low level stays near vss. When that margin is lost, as in a first
-sizing at ff and 120 °C, the low level rises, the swing collapses and the frequency
-jumps.
-
-MP is 4 µm long because its drain swings over 0.6 V while the replica's MPR sits at
-its own gate voltage, and with L = 2 µm the drain-induced barrier lowering made the
-load current, and the frequency, rise about 10% more over temperature. MPR runs at a
-higher current density than MP so that it stays saturated at ff and 120 °C, where
-the threshold magnitude is lowest. MN is wide to keep vbp up at ss and 0 °C. MI1 only passes iref to the
-mirror node, so that the reference pin and vbn are two nets; it drops 11.2 mV at
-ss and 0 °C (design review, finding 24). MI3 is made of sixteen short devices in four series strings because its
-share of iref, 28% at tt and 27 °C, enters the frequency directly. The strings keep
-the short-channel threshold of one 0.5 µm device with four times its gate area.
-
-.. list-table:: Balanced operating point (run: ``python3 study/compensation_structure/hand_law.py`` at commit 52e7a2d)
-   :header-rows: 1
-
-   * - figure
-     - tt, 27 °C
-     - ss, 0 °C
-   * - I(MM1), all units
-     - 103.8 nA
-     - 112.4 nA
-   * - I(MI3)
-     - 42.1 nA
-     - 33.3 nA
-   * - I(MI2)
-     - 4.0 nA
-     - 3.4 nA
-   * - I(MSR), replica current
-     - 22.1 nA
-     - 22.5 nA
-   * - vbn
-     - 0.352 V
-     - 0.399 V
-   * - iref pin
-     - 0.353 V
-     - 0.411 V
-   * - vbp
-     - 0.296 V
-     - 0.098 V
-   * - x
-     - 0.680 V
-     - 0.623 V
-   * - tail
-     - 0.060 V
-     - 0.035 V
-   * - taps
-     - 0.494 V
-     - 0.518 V
+* The tail sets the current that charges the taps. The side that turns on pulls its
+  output down with the whole tail less the load's limit, and the side that turns off
+  charges through a load that can give only about half the tail. The tail node must
+  stay at least 4kT/q above vss while the stage switches. It keeps 4.7 to 5.0 kT/q at
+  the study's 11 points, a thin margin that the next issue's mismatch runs must keep.
+* The pair sits in isolated p-wells (deep n-well on vdd) tied to the iref pin, which
+  is MI1's drop above vbn. The wells are forward biased by up to about 0.5 V at ss and
+  0 °C, which lowers the pair's threshold where the stack is tightest, and by nothing
+  at 120 °C. The well current stays in the nanoampere range.
+* MP's limit comes from the replica. MNR and MPR mirror one load, and MSR sinks a copy
+  of the tail. MPR's drain sits on the diode MRA, and MRB, MRG and MRH return its
+  current into vbp against MSR, so vbp settles where MPR carries MSR's current. MPR's
+  drain thus no longer sits at its gate, and MPR stays saturated at the hot corners,
+  where xr and vbp come within about 0.2 V of each other.
+* After the supply ramp the x nodes lift vbp to about 0.86 V through MP's gates, and
+  MSR alone needed up to 43 µs (ss, 0 °C) to bring it within 1% of its level. While MRH's copy of MPR's current is
+  under half of MSR's, MSJ holds st low, su is high and MRS pulls vbp down. The aid is
+  off once MPR carries half the sink, and vbp is within 1% of its level 15 to 19 µs
+  after the ramp at the slowest corners (``make -C study/stage_lock startup``).
 
 Temperature law
 ---------------
 
-At a fixed reference current this ring speeds up with temperature, by 20 to 30% from
-0 to 120 °C (candidate 2 of the study, without the diverting diodes). The swing is
-bounded by the rails and grows only a little, while the charging current grows with
-the sink's and MP's drain-voltage dependence and with the tails' headroom. The
-compensation therefore runs the way the reference paper's Eq. 7 does: the branch
-takes a share of iref that grows with temperature, and the mirror current, the
-replica current and the load limit fall with it.
+At a fixed tail the ring slows with temperature, because its swing grows. On the
+study's runs at fixed tails the frequency at a constant mirror current falls 22% from
+0 to 120 °C at tt, and a constant frequency needs a tail that rises almost linearly,
+by 30% at tt and 39% at ss over that span (``doc/studies/stage_lock.rst``, Tail law).
+The branch supplies the rise: iref flows through the diode MI1 into vbn, and MI2,
+whose gate sits on iref, draws part of it through MI3 to vss. MI1's drop falls with
+temperature faster than MI2's threshold, so MI2's current falls and MM1, which the
+tails copy, gets more of iref. MI2 limits over the whole range from 0 to 120 °C, and
+MI3 stays out of saturation (nb at 1 to 40 mV), so MI3's mirror share is never reached.
 
-Load law. With the subthreshold currents of the reference paper's Eqs. 1 and 2, MN's
-source sits at
+The hand laws below are compared with ngspice at tt (run:
+``make -C study/stage_lock`` at commit efcc0c5, ``hand_law.py``).
 
-.. math::
-
-   V_x = V_{DD} - V_{thN} - n V_T \ln\frac{I}{I_{0N}}, \qquad I_{0N} = K_N (W/L)_N V_T^2 ,
-
-and MP, with its gate at vbp, can carry
-:math:`I_{cap} = I_{0P} \exp\big((V_x - V_{bp} - |V_{thP}|)/(n V_T)\big)`. The replica
-sets vbp with the same two devices at the replica current :math:`I_R`, so that
+Frequency law. In a transition the tail steers wholly to one side, so a stage's
+differential output slews at I_T/C, where C is the capacitance of one tap node, and a
+stage's delay is C·V_sw/I_T with V_sw the single-ended peak-to-peak swing of a tap:
 
 .. math::
 
-   I_{cap} \cdot I = \rho_N \rho_P I_R^2 , \qquad \rho_N = \frac{(W/L)_{MN}}{(W/L)_{MNR}},
-   \quad \rho_P = \frac{(W/L)_{MP}}{(W/L)_{MPR}} .
+   f = \frac{I_T}{6 \, C \, V_{sw}} ,
 
-The thresholds cancel where the n and p thresholds move together, that is at tt, ss
-and ff. At sf and fs they move apart and the load limit is 76 and 95 nA against
-85 nA at tt (design review, finding 22). The most current one load can give is
-:math:`\sqrt{\rho_N \rho_P}\, I_R`. With :math:`\rho_N = 80/13` and
-:math:`\rho_P = 4 \cdot 3.2/5.8` that is 3.69 times I_R.
+which is the statement of work's f = 2·I_D/(N·C_L·V_swing) with N = 3, I_D = I_T/2 and
+a differential swing of 2·V_sw. I_T is a tail's current at the balanced operating
+point, V_sw and f come from a transient of the ring core, and C is the imaginary part
+of the admittance that a small AC source on tap0 sees at the ring frequency, with the
+other taps held at the balanced level, over 2πf.
 
-Load voltage. The high level of a tap is the x node of a load that carries almost
-nothing, and, in the manner of the reference paper's Eq. 6,
-
-.. math::
-
-   \frac{\partial V_x}{\partial T} = -\frac{\partial V_{thN}}{\partial T}
-     - n \frac{k_B}{q} \ln\frac{I}{I_{0N}} ,
-
-where the logarithm is negative at the small current of the off side. Both terms are
-positive, so the high level rises with temperature. The low level sits on the starved
-tail, near vss, so the swing follows the high level and grows from about 0.60 V to
-0.63 V at tt (0.48 V at ff and 120 °C, where the tail starts to lift the low level).
-The paper's load is hung with MP's gate at ground, and its output voltage is the
-difference of two gate-source voltages, which Eq. 6 trims flat by the size ratio. In
-our load the replica fixes MP's gate instead, so the two thresholds appear as a sum
-in vbp and cancel only in the load law above.
-
-Branch law. MI2 and MI3 are diodes on vbn beside MM1, so each takes the share
+MI1's drop. In weak inversion, with each parameter taken from the 27 °C operating
+point (threshold and its slope between 26 and 28 °C, n from I/(g_m V_T), and the
+exponent m of I_0 fitted to the kit's gate-voltage slope at 27 °C) and held constant,
 
 .. math::
 
-   \frac{I_{MI}}{I_{MM1}} = \frac{(W/L)_{MI}}{(W/L)_{MM1}}
-     \exp\left(-\frac{\Delta V_{th}}{n V_T}\right),
+   V_{GS}(T) = V_{th}(T_0) + k (T - T_0) + n V_T \ln\frac{I}{I_0(T)}, \qquad
+   I_0(T) = I_0(T_0) \left(\frac{T}{T_0}\right)^m .
 
-where :math:`\Delta V_{th}` is the threshold difference to MM1 at equal current
-density (short-channel for MI3, flavour for MI2). The share grows as V_T grows, and
-:math:`I_{MM1} = I_{ref}/(1 + \sum I_{MI}/I_{MM1})` falls. Taking n and both offsets
-from the 27 °C operating point and holding them constant gives:
+The kit's subthreshold current at a fixed gate drive falls with temperature faster
+than its threshold shows, so m is negative. Held constant, I_0 gives a drop at 120 °C
+far too low (see the table).
 
-.. list-table:: Hand laws against ngspice operating points, tt (run: ``python3 study/compensation_structure/hand_law.py`` at commit 52e7a2d)
+MI2 taking over. MI2's gate-source voltage is MI1's drop plus vbn less nb, and its
+current subtracts from MM1's:
+
+.. math::
+
+   I_{ref} - I_{MM1} = r \, I_{MM1} \left(1 - e^{-V_{nb}/V_T}\right)
+   = I_{MI2}\big(V_{MI1} + V_{MM1}(I_{MM1}) - V_{nb}\big), \qquad
+   r = \frac{(W/L)_{MI3}}{(W/L)_{MM1}} .
+
+MI2 takes over from MI3's mirror share where its current at nb = 3V_T falls to
+r·I_ref/(1 + r).
+
+.. list-table:: Hand laws against ngspice at tt (reference held at 148.8 nA, its 27 °C value)
    :header-rows: 1
 
    * - figure
      - hand
      - ngspice
-   * - n of an MM1 unit at 0.35 V
-     - 1.457 (from a 1 mV gate step)
-     -
-   * - ΔVth of MI3 (4/0.5) against MM1 (2/4)
-     - 60.1 mV
-     -
-   * - ΔVth of MI2 (nfet_01v8 4.8/1) against MM1
-     - 129.6 mV
-     -
-   * - I(MM1) change, 27 to 0 °C
-     - +5.1%
-     - +5.5%
-   * - I(MM1) change, 27 to 120 °C
-     - −14.0%
-     - −17.1%
-   * - load limit at 27 °C, tap0 held at 0.1 V
-     - 81.3 nA (3.69 × 22.0 nA)
-     - 85.3 nA
+     - ratio
+   * - frequency, C of tap0 with tap3 held (10.05 fF), I_T 119.1 nA, V_sw 488 mV
+     - 4.046 MHz
+     - 5.382 MHz
+     - 0.75
+   * - frequency, C with tap3 in antiphase (11.83 fF)
+     - 3.438 MHz
+     - 5.382 MHz
+     - 0.64
+   * - MM1 current at 0 °C, mirror share
+     - 102.6 nA
+     - 113.9 nA
+     - 0.90
+   * - MI1's drop at 0 °C
+     - 230.4 mV
+     - 229.7 mV
+     - 1.00
+   * - MI1's drop at 120 °C
+     - 62.97 mV
+     - 61.19 mV
+     - 1.03
+   * - MI1's drop at 120 °C, I_0 held constant
+     - 22.33 mV
+     - 61.19 mV
+     - 0.37
+   * - MI2's takeover (nb at 3V_T)
+     - −35.5 °C
+     - −33.0 °C
+     - 
+   * - MM1 current at 0 °C, branch law
+     - 114.1 nA
+     - 113.9 nA
+     - 1.00
+   * - MM1 current at 120 °C, branch law
+     - 145.2 nA
+     - 148.1 nA
+     - 0.98
 
-The hand law has the right sign and is within a fifth of the simulated change, close
-enough to catch a factor of 2. The offsets are not quite constant (MI3's shrinks by
-about 3 mV from 0 to 120 °C), which is why the hand law falls a little less at the hot
-end than ngspice.
+.. list-table:: Parameters at 27 °C, per unit device
+   :header-rows: 1
+
+   * - device
+     - V_th (mV)
+     - k (mV/K)
+     - n
+     - m
+     - body slope g_mbs/g_m
+   * - MI1
+     - 482.1
+     - −0.847
+     - 1.30
+     - −3.42
+     - 0.218
+   * - MM1
+     - 446.2
+     - −0.845
+     - 1.48
+     - −2.23
+     - 0.218
+   * - MI2
+     - 545.8
+     - −1.059
+     - 1.78
+     - −1.62
+     - 0.238
+
+The frequency law is about a quarter slow, because the loads are not fixed sources of
+I_T/2 during an edge: at the low level a load carries the whole tail, so the tap that
+is let go starts to rise faster than the law assumes. It still catches a factor of 2
+or a wrong sign. The mirror share describes a state that this design reaches only
+below about −30 °C. The branch law with MI2 limiting holds within a few percent; the
+rest comes from holding the reference at its 27 °C value and n and MI2's body slope
+constant.
 
 Headroom and start-up
 ---------------------
 
-The iref pin sits at vbn plus MI1's drop, 0.35 V at tt and 27 °C and 0.41 V at ss and
-0 °C. In the tran bench it keeps at least 0.470 V to vdd, at fs and 0 °C, against
-the 0.15 V of the iref_headroom row (run: ``signoff run signoff/osc.toml`` at commit
-5ee77ae). vbp at ss and 0 °C was 98 mV at balance and 100 mV at its lowest during
-oscillation, above 4kT/q (94 mV), with 80 units of MN (``hand_law.py`` at commit
-52e7a2d). The ring started from the kick at every one of the 24 tempco points, the 15
-study points and the 15 tran points.
-
-The bias nodes carry large gate areas (about 410 µm² on vbn and 330 µm² on vbp), fed
-by 150 nA and 22 nA. From a 2 µs supply ramp the first full cycle comes 15.6 µs
-after the ramp at ss and 0 °C and 2.1 µs after it at ff and 120 °C (design review,
-finding 23, the reviewer's run). The tempco bench therefore starts from the
-operating point at full supply instead of ramping it. The specification sets no
-start-up time. The tran bench starts from a 1 µs ramp and kicks the ring at 20 µs.
+The iref pin sits at vbn plus MI1's drop and keeps at least 0.235 V to vdd on the
+tran bench, at fs and 0 °C, against the 0.15 V of the iref_headroom row (run:
+``signoff sim signoff/osc.toml tran --schematic`` at commit 75021d4). vbp sits at
+135 mV at ss and 0 °C (``make -C study/stage_lock`` at commit efcc0c5), above the
+4kT/q (94 mV) that keeps MSR saturated.
+The tempco bench starts from the operating point at full supply. The tran bench ramps
+vdd in 1 µs and kicks the ring at 25 µs, after the start-up aid has brought vbp in.
+The specification sets no start-up time.
 
 Tempco bench
 ------------
@@ -410,12 +416,16 @@ devices on the ring's vbn, as they will be in use
 and perimeters of its drawn fingers (finding 20). A 20 nA, 20 ns kick into tap0 at
 55 ns starts the ring. The post script (``python3 -m goolip.measure tempco``) takes
 the rising zero crossings of tap0 − tap3, opens an 8-period window at the first
-period whose amplitude differs from the one before by less than 0.5%, and fails the
-run when no such window fits in the 8 µs transient. A ring whose last period swings
+period whose amplitude differs from the one before by less than 0.5% and whose worst
+tap phase error, read over three periods, differs from the reading one period earlier
+by less than 0.1°, so that two halves still drifting towards antiphase never read as
+locked. The window opens after the later of the two phase readings, and the run fails
+when no such window fits in the 8 µs transient. The bench's kick pushes 20 nA into
+tap0; with kick = −1 it draws 20 nA out of tap1 instead. A ring whose last period swings
 less than 20 mV prints freq_mhz = 0, and then tc_ppm is computed with that zero, or
 set to 10⁶ when the ring stops at 27 °C.
 
-.. list-table:: Tempco bench on the schematic (run: ``signoff run signoff/osc.toml`` at commit 5ee77ae), f in MHz
+.. list-table:: Tempco bench on the schematic (run: ``signoff sim signoff/osc.toml tempco --schematic`` at commit 75021d4), f in MHz
    :header-rows: 1
 
    * - corner
@@ -429,46 +439,50 @@ set to 10⁶ when the ring stops at 27 °C.
      - 120 °C
      - tc_ppm
    * - tt
-     - 6.259
-     - 6.272
-     - 6.281
-     - 6.323
-     - 6.311
-     - 6.243
-     - 5.795
-     - 5.698
-     - 830.0
+     - 5.182
+     - 5.308
+     - 5.374
+     - 5.471
+     - 5.532
+     - 5.502
+     - 5.421
+     - 5.308
+     - 542.0
    * - ss
-     - 5.664
-     - 5.754
-     - 5.773
-     - 5.773
-     - 5.739
-     - 5.748
-     - 5.702
-     - 5.452
-     - 463.3
+     - 4.995
+     - 5.122
+     - 5.185
+     - 5.295
+     - 5.399
+     - 5.408
+     - 5.349
+     - 5.251
+     - 664.3
    * - ff
-     - 6.930
-     - 6.966
-     - 6.967
-     - 6.750
-     - 6.487
-     - 6.448
-     - 6.409
-     - 6.443
-     - 666.8
+     - 5.327
+     - 5.540
+     - 5.597
+     - 5.663
+     - 5.672
+     - 5.611
+     - 5.519
+     - 5.409
+     - 514.6
 
-The row allows 600 ppm/°C: it is met at ss and missed at tt and ff, and the
-stretch row's 250 ppm/°C is missed at all three. The steps, 7% at tt between 80 and
-100 °C and 7% at ff between 27 and 60 °C, are where the two halves of the ring
-change their lock state, and they set the figure. Between the steps the frequency
-moves by about 1%. At commit 36b9f68, with 80 units of MN and the previous buffer
-input in the tap load, the bench gave 870.1, 438.3 and 687.2 ppm/°C. The first
-bench, with ideal tails under the tap loads and no junction areas, gave 72.7, 225.6
-and 298.8 ppm/°C (commit 27be995) and hid the steps.
-These are schematic figures. The extracted run comes with the layout in part 3,
-where the tap wiring adds capacitance and will lower every frequency.
+The row allows 600 ppm/°C: it is met at tt and ff and missed at ss, and the stretch
+row's 250 ppm/°C is missed at all three. The frequency rises about 7% from 0 to
+60 or 80 °C and falls 2 to 5% from there to 120 °C, because the branch's share falls
+steeply when cold and is nearly gone when hot (``doc/studies/stage_lock.rst``). The
+window opens 1.5 to 3 µs after the start, while vbp still settles through the replica
+loop; read at the end of a 24 µs run at a 2 ns step the figures are 670, 701 and
+539 ppm/°C, and the solver's time step alone moves the tt figure by about 100 ppm/°C
+(``doc/studies/stage_lock.rst``, Settling of the tempco bench). The
+tran bench's frequencies, taken after 25 µs on the whole oscillator, differ from the
+tempco bench's by −1.1 to +4.5% at the same points. Before commit 75021d4 the halves
+did not lock and the
+bench gave 830.0, 463.3 and 666.8 ppm/°C (commit 5ee77ae), with steps where the lock
+state changed. These are schematic figures. The extracted run comes with the layout
+in part 3, where the tap wiring adds capacitance and will lower every frequency.
 
 On the first bench, the frequency change for a 10 mV rise of one flavour's threshold
 magnitude at tt and 27 °C was −1.5% for nfet_01v8_lvt, +0.3% for nfet_01v8 and −0.6%
@@ -481,11 +495,14 @@ Tran bench
 ``benches/tran.spice`` runs the oscillator at every corner and at 0, 27 and 120 °C,
 one ngspice process a point. vdd ramps from 0 to 0.9 V in 1 µs, iref comes from the
 same pfet_01v8_lvt mirror as in the tempco bench, clk drives 40 fF to vss and each
-tap pair drives two interpolator-slice input pairs. The bias nodes take up to about
-16 µs to settle at ss and 0 °C (finding 23), so a 20 nA, 20 ns kick into tap0 comes
-at 20 µs and the run ends at 26 µs. The post script (``python3 -m goolip.measure
-tran``) opens a 10-period window on tap0 − tap3 with the tempco bench's settle rule
-and takes every figure from that window:
+tap pair drives two interpolator-slice input pairs. With the start-up aid vbp
+settles within 15 to 19 µs of the ramp, so a 20 nA, 20 ns kick comes at 25 µs and the
+run ends at 32 µs, with a largest time step of 2 ns (``doc/studies/stage_lock.rst``,
+Start-up and bench timing). The bench's kick pushes into tap0; the second kick
+(parameter kick = −1) draws out of tap1 and runs at tt 27 °C, ss 0 °C and ff 120 °C
+(rows ``tap_phase_kick_tt``, ``_ss`` and ``_ff``). The post script (``python3 -m
+goolip.measure tran``) opens a 10-period window on tap0 − tap3 with the tempco
+bench's settle rule and takes every figure from that window:
 
 .. list-table::
    :header-rows: 1
@@ -514,7 +531,7 @@ A stopped ring or a stopped clk prints every figure, with values that fail their
 rows (freq_mhz = 0, phase error 60°, duty 0 or 100%, FFT error 100%), so the run is
 judged instead of voided.
 
-.. list-table:: Tran bench on the schematic (run: ``signoff run signoff/osc.toml`` at commit 5ee77ae)
+.. list-table:: Tran bench on the schematic (run: ``signoff sim signoff/osc.toml tran --schematic`` at commit 75021d4)
    :header-rows: 1
 
    * - corner
@@ -525,48 +542,45 @@ judged instead of voided.
      - supply (µA)
    * - tt
      - 0 / 27 / 120
-     - 6.411 / 6.434 / 5.862
-     - 55.3 / 53.3 / 34.3
-     - 56.6 / 55.3 / 46.5
-     - 1.111 / 1.132 / 1.126
+     - 5.260 / 5.451 / 5.280
+     - 0.14 / 0.06 / 0.13
+     - 49.2 / 50.3 / 50.8
+     - 0.925 / 1.015 / 1.175
    * - ss
      - 0 / 27 / 120
-     - 5.638 / 5.672 / 5.681
-     - 68.0 / 65.3 / 56.5
-     - 39.9 / 39.2 / 58.3
-     - 1.005 / 1.048 / 1.074
+     - 5.220 / 5.353 / 5.279
+     - 0.30 / 0.23 / 0.22
+     - 47.5 / 49.1 / 50.9
+     - 0.873 / 0.970 / 1.144
    * - ff
      - 0 / 27 / 120
-     - 7.134 / 7.143 / 6.436
-     - 52.1 / 53.4 / 1.6
-     - 53.3 / 53.7 / 51.3
-     - 1.180 / 1.190 / 1.451
+     - 5.379 / 5.619 / 5.349
+     - 0.08 / 0.08 / 0.12
+     - 50.2 / 50.5 / 51.1
+     - 0.971 / 1.055 / 1.302
    * - sf
      - 0 / 27 / 120
-     - 5.703 / 5.523 / 5.898
-     - 55.9 / 59.8 / 56.7
-     - 49.6 / 53.3 / 55.6
-     - 1.020 / 1.000 / 1.073
+     - 4.877 / 5.110 / 4.821
+     - 0.06 / 0.06 / 0.27
+     - 48.3 / 49.8 / 50.7
+     - 0.937 / 1.022 / 1.126
    * - fs
      - 0 / 27 / 120
-     - 6.534 / 6.673 / 7.827
-     - 4.6 / 48.8 / 0.6
-     - 55.9 / 47.4 / 56.0
-     - 1.085 / 1.164 / 1.605
+     - 5.503 / 5.661 / 5.822
+     - 0.73 / 0.35 / 0.24
+     - 50.5 / 50.7 / 51.7
+     - 0.866 / 0.979 / 1.316
 
-The frequency row (6.434 MHz at tt and 27 °C) and the supply row (at most 1.190 µA,
-at ff and 27 °C, against 1.2 µA) are met. The supply row applies at 27 °C only; at
-120 °C leakage lifts the supply to 1.45 and 1.61 µA at ff and fs. clk sits at the
-rails at every point (clk_high 0.900 V, clk_low at most 0.4 mV), the iref pin keeps
-at least 0.470 V to vdd (fs, 0 °C) and the FFT peak agrees with the crossing
-frequency within 0.19% (sf, 27 °C).
-
-The tap phase row fails wherever the halves do not lock, and the duty row fails at ss
-at 0 and 27 °C (39.9 and 39.2%). Where the halves do not lock, stage 3's crossings sit
-low in the swing, where the buffer's pairs hardly conduct, so the buffer fires late
-and unevenly on the rising taps (design review, finding 29). Where the halves lock
-(ff and 120 °C, fs at 0 and 120 °C) the duty is 51.3 to 56.0%, which is the buffer's
-own error at those points.
+With the second kick the phase error is 0.15° at tt and 27 °C, 0.24° at ss and 0 °C
+and 0.09° at ff and 120 °C. The frequency row (5.451 MHz at tt and 27 °C) and the
+supply row (at most 1.055 µA, at ff and 27 °C, against 1.2 µA) are met. The supply
+row applies at 27 °C only; at 120 °C leakage lifts the supply to 1.30 and 1.32 µA at
+ff and fs. The tap phase row is met with at most 0.30° at tt, ss and ff, and the duty
+row with 47.5 to 51.7% at all 15 points. clk sits at the rails at every point
+(clk_high at least 0.89999 V, clk_low at most 0.37 mV), the iref pin keeps at least
+0.235 V to vdd (fs, 0 °C) and the FFT peak agrees with the crossing frequency within
+0.04%. The frequency at tt and 27 °C leaves only 9% to the row's 5 MHz before the tap
+wiring is added (design review, finding 33).
 
 Gain bench
 ----------
@@ -576,8 +590,8 @@ closed ring's DC solution, with the same loads as the tran bench) and drives a 1
 AC current between tap3 and tap0. The post script takes stage 2's gain,
 (v(tap1) − v(tap4)) / (v(tap0) − v(tap3)), at 100 Hz and fails a negative real part.
 The stage_gain row (at least 2.5, at every corner at 0, 27 and 120 °C) is met with
-4.68 at fs and 120 °C as the least and 46.8 at sf and 27 °C as the greatest (run:
-``signoff run signoff/osc.toml`` at commit 5ee77ae). At tt and 27 °C the bench's
+9.31 at fs and 0 °C as the least and 39.2 as the greatest (run: ``signoff sim
+signoff/osc.toml gain --schematic`` at commit 75021d4). With the stage of commit 9331798, at tt and 27 °C, the bench's
 38.57 equals gm of MD2P over the conductance at its drain (gds of MD2P plus MP2N's gds
 degenerated by MN2N's diode) from the operating point, also 38.57 (run:
 ``make -C study/gain_check`` at commit 9331798, which gives ngspice the same HSPICE
@@ -611,18 +625,19 @@ The kit's pfet_01v8_lvt model adds its term twice in delvto, so that flavour's g
 shift acts about twice over. We keep the kit's model as it is, which overstates the
 pfet_01v8_lvt spread. Poly and active CD and the oxide terms are not drawn. The deck
 is the tran bench's circuit started from the operating point with the kick at 55 ns
-and a 5 µs transient.
+and a 10 µs transient with a largest time step of 2 ns. With 5 µs, 12 of the 40
+samples found no settled window once the settle rule also waited for the tap phase
+(run: ``signoff sim signoff/osc.toml mc --schematic --samples 40`` at commit 75021d4).
 
-At commit 5ee77ae the 40 samples give sigma/mean 0.237 against the row's 0.08. clk
-stops in samples 21 and 23 while the ring runs (run: ``signoff run signoff/osc.toml``):
-the output of one gain stage does not fall below the next inverter's threshold
-(0.39 and 0.42 V at its lowest), so one input of the C-element never moves. The other
-38 samples run at 5.68 to 7.08 MHz with sigma/mean 0.047. Three buffer changes tried
-on samples 21, 23, 1 and 2 (a stacked nfet in the first inverters, a three times
-wider pfet there, a pfet_01v8_lvt there) each stopped a different pair of samples, so
-no margin was found that covers them all. The duty of the 40 samples spreads from
-27% to 100%. The stopped clocks are a weakness of the buffer that stays open with the
-spread row.
+With the stage of commit 75021d4 the 40 samples give sigma/mean 0.443 over the 39
+that settle, against the row's 0.08 (run: ``signoff sim signoff/osc.toml mc --schematic
+--samples 40`` at commit 3f819d5). Sample 9 still drifts at the end of its 10 µs run
+and gives no figure, and clk stops in samples 10, 11, 29, 31 and 35. The 34 running
+samples spread from 4.65 to 8.72 MHz (sigma/mean 0.199). The replica loop's pfet
+mirror, 1/10 µm, sets the load limit against the tail, and its offset moves the
+frequency by about 30% a sigma (design review, finding 32). The stage's mismatch
+window is the next issue's work. At commit 5ee77ae, with the triode tails, the spread
+was 0.237 with two stopped clocks.
 
 Compensation direction
 ----------------------
@@ -631,11 +646,11 @@ The first draft's branch diverted a share that grows with temperature, and the
 compensation-direction study (``doc/studies/compensation_direction.rst``, run
 ``make -C study/compensation`` at commit cbb5ea4) showed that this corrects the wrong
 way for a ring at k near 1.5 with L = 2 µm loads, whose frequency falls 5080 ppm/°C at
-a constant reference. That ring works in a different regime from the one above. With
-long loads, a saturated replica and k near 1 at balance the drift changes sign, and
-the growing share is the right direction again. The study's rules on transistor tails
-and on reading the law from transient sweeps still hold, and the tempco bench follows
-them.
+a constant reference. The structure of commit 5ee77ae, with triode tails and k near
+1, sped up with temperature, and its share grew. The tail-limited stage of commit
+75021d4 slows at a fixed tail as its swing grows, so its branch's share falls with
+temperature and the tails rise. The study's rules on transistor tails and on reading
+the law from transient sweeps still hold, and the tempco bench follows them.
 
 clk load and levels
 -------------------
@@ -677,5 +692,5 @@ The design and its benches follow these rules:
   reports the maximum and the minimum of v(clk), so that a clk that never crosses
   vdd/2 fails the rows instead of voiding the run.
 
-The tran bench holds both rows at 0.900 V and at most 0.4 mV at all 15 points on the
-schematic (run: ``signoff run signoff/osc.toml`` at commit 5ee77ae).
+The tran bench holds both rows at 0.900 V and at most 0.37 mV at all 15 points on the
+schematic (run: ``signoff sim signoff/osc.toml tran --schematic`` at commit 75021d4).

@@ -27,7 +27,7 @@ From a fresh clone:
 | `signoff sim signoff/osc.toml mc --schematic --samples 40` | runs the 40 Monte Carlo samples |
 | `make -C study/compensation_structure` | reruns the compensation structure study (about 10 minutes on 3 cores) |
 | `make -C study/buffer` | reruns the buffer study (about 10 minutes on 5 cores) |
-| `make -C study/stage_lock` | reruns the stage study's attempts, the chosen stage and the hand laws (about 25 minutes on 4 cores); targets `fixed`, `search` and `startup` rerun the tail law, the branch search and the start-up runs |
+| `make -C study/stage_lock` | reruns the stage study's attempts, the chosen stage and the hand laws (about 40 minutes on 4 cores); targets `fixed`, `search` and `startup` rerun the tail law, the branch search and the start-up runs |
 | `make -C study/gain_check` | compares the gain bench with gm over the output conductance at tt and 27 °C |
 
 `.ci/run` installs what the build uses, runs `make test` and prints the pending list.
