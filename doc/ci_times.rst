@@ -62,6 +62,19 @@ figures here. The second run is held to two cores with ``taskset -c 0,1``, so
      - the same, with the buffer review's study candidates and notes
      - 8
      - 244 s
+   * - efcc0c5
+     - 179 Python tests, the device cells, the tempco bench on the tail-limited ring
+       core, the tran bench (23 runs of 32 µs at a 2 ns step, with the second kick),
+       the gain bench, 40 mc samples of 5 µs, and the load_pmos_2x fault simulated on
+       the tap phase rows; held to cores 0 and 1 while the stage study's runs used
+       the other six (spec 1680 s, faults 457 s)
+     - 2
+     - 2177 s
+   * - e6fdc4e
+     - the same, with 40 mc samples of 10 µs at a 2 ns step and the stage notes
+       (spec 414 s, faults 142 s)
+     - 8
+     - 584 s
 
 Command: ``git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run``,
 with ``taskset -c 0,1`` in front of ``bash`` for the 2-core row.
@@ -77,3 +90,13 @@ runs of 26 µs, because the frequency and supply rows take the corner's temperat
 and the others list their temperatures. The mc bench starts from the operating point
 with a 5 µs transient. The first extracted tran and tempco runs of the oscillator are
 timed as soon as its layout exists (part 3).
+
+From 75021d4 the oscillator has about 300 devices (the replica loop, the start-up
+aid and a 16-unit MI1), and a tran run from the ramp took about three minutes at a
+1 ns step. The tran bench therefore runs at a 2 ns step, and MN and MI1 are drawn
+in fewer, wider units. The 23 tran runs take about half of the spec time. Since the
+halves lock, the load_pmos_2x fault is simulated (nine tran runs and the three kick
+runs on the patched copy). The 2-core figure of efcc0c5 was taken while six other
+cores ran the study, so it is an upper bound; e6fdc4e lengthened the mc runs to
+10 µs at a 2 ns step, which costs about the same as 5 µs at 1 ns, and was timed on
+8 cores only.
