@@ -95,8 +95,8 @@ From 75021d4 the oscillator has about 300 devices (the replica loop, the start-u
 aid and a 16-unit MI1), and a tran run from the ramp took about three minutes at a
 1 ns step. The tran bench therefore runs at a 2 ns step, and MN and MI1 are drawn
 in fewer, wider units. The 23 tran runs take about half of the spec time. Since the
-halves lock, the load_pmos_2x fault is simulated (nine tran runs and the three kick
-runs on the patched copy). The 2-core figure of efcc0c5 was taken while six other
+halves lock, the load_pmos_2x fault is simulated (the tap phase row's tran runs on the
+patched copy). The 2-core figure of efcc0c5 was taken while six other
 cores ran the study, so it is an upper bound; e6fdc4e lengthened the mc runs to
 10 µs at a 2 ns step, which costs about the same as 5 µs at 1 ns, and was timed on
 8 cores only.
