@@ -65,6 +65,7 @@ def main():
         print(f"vth_shift_{flavour}_mv = {1e3 * shift:.6g}")
     print(f"freq_mhz = {figures['freq_mhz']:.6g}")
     print(f"duty_pct = {figures['duty_pct']:.6g}")
+    print(f"phase_error_deg = {figures['phase_error_deg']:.6g}")
     return 0
 
 

@@ -129,6 +129,13 @@ def _core(sizes):
     if "replica_cascode" in sizes:
         lines += _device("MCR", sizes["replica_cascode"], "vbp", "vbn", "sr")
         lines += _device("MSR", sizes["replica_sink"], "sr", "vbn", "vss")
+    elif "replica_pull" in sizes:
+        # The sink takes most of MPR's current at MPR's drain, so MRA carries only the rest,
+        # and the loop holds that rest, times the mirror's ratio, against the small pull-down
+        # MRP on vbp. An offset of the loop's mirrors moves MPR's current only by its share
+        # of that rest.
+        lines += _device("MSR", sizes["replica_sink"], "rd", "vbn", "vss")
+        lines += _device("MRP", sizes["replica_pull"], "vbp", "vbn", "vss")
     else:
         lines += _device("MSR", sizes["replica_sink"], "vbp", "vbn", "vss")
 

@@ -40,7 +40,7 @@ LOOP_ROLES = ("replica_return", "replica_copy", "replica_mirror", "replica_feed"
 ROLES = ("pair", "diode", "load", "replica_diode", "replica_load", "replica_sink",
          "mirror_input", "mirror_tail")
 START_ROLES = ("start_copy", "start_reference", "start_inverter_n", "start_inverter_p", "start_switch")
-OPTIONAL_ROLES = ("replica_cascode",) + LOOP_ROLES + START_ROLES
+OPTIONAL_ROLES = ("replica_cascode", "replica_pull") + LOOP_ROLES + START_ROLES
 BUFFER_ROLES = ("pair", "mirror_diode", "mirror_output", "tail", "inverter_n", "inverter_p",
                 "gate_n", "gate_p", "driver_n", "driver_p")
 DEVICE_KEYS = {"device", "width", "length", "count"}
@@ -82,6 +82,8 @@ def osc_sizes(path=None, text=None):
     loop = [role for role in LOOP_ROLES if role in data]
     if loop and len(loop) != len(LOOP_ROLES):
         raise TableError(f"{label}: the replica loop needs all of {list(LOOP_ROLES)}, not only {loop}")
+    if "replica_pull" in data and (not loop or "replica_cascode" in data):
+        raise TableError(f"{label}: the pull-down replica_pull needs the replica loop and no cascode")
     start = [role for role in START_ROLES if role in data]
     if start and (len(start) != len(START_ROLES) or not loop):
         raise TableError(f"{label}: the start-up aid needs the replica loop and all of "

@@ -49,3 +49,20 @@ def test_failed_simulation_is_seen():
     assert mc.FAILED.search("Error: no such vector v(clk)")
     assert mc.FAILED.search("doAnalyses: TRAN:  Timestep too small")
     assert not mc.FAILED.search("Note: Simulation executed from .control section")
+
+
+def test_each_sample_prints_its_tap_phase(monkeypatch, tmp_path, capsys):
+    mc = load()
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_SEED", "3")):
+        monkeypatch.setenv(name, value)
+
+    class Done:
+        returncode, stdout, stderr = 0, "Note: Simulation executed from .control section", ""
+
+    monkeypatch.setattr(mc.subprocess, "run", lambda *args, **kwargs: Done())
+    monkeypatch.setattr(mc.measure, "tran", lambda *args, **kwargs: {
+        "freq_mhz": 5.4, "duty_pct": 50.1, "phase_error_deg": 0.42})
+    assert mc.main() == 0
+    printed = capsys.readouterr().out
+    assert "phase_error_deg = 0.42" in printed and "freq_mhz = 5.4" in printed

@@ -158,6 +158,23 @@ def test_replica_loop():
     assert not instances(ring_text(), "MRA")
 
 
+PULL = "\n[replica_pull]\ndevice = \"nfet_01v8_lvt\"\nwidth = 1.75\nlength = 4\ncount = 1\nseries = 4\n"
+
+
+def test_replica_pull():
+    # the sink moves onto MPR's drain and the pull-down MRP takes its place on vbp
+    text = ring_text(SAMPLE + LOOP + PULL)
+    assert instances(text, "MSR")[0].split()[1:5] == ["rd", "vbn", "vss", "vss"]
+    pulls = [line.split()[1:5] for line in text.splitlines() if line.startswith("XMRP_")]
+    assert len(pulls) == 4 and pulls[0][:2] == ["vbp", "vbn"] and pulls[-1][2] == "vss"
+    assert instances(text, "MRA")[0].split()[1:5] == ["rd", "rd", "vss", "vss"]
+
+
+def test_replica_pull_without_the_loop_fails():
+    with pytest.raises(table.TableError, match="replica_pull"):
+        ring_text(SAMPLE + PULL)
+
+
 START = "".join(f"\n[{role}]\ndevice = \"{device}\"\nwidth = {width}\nlength = {length}\ncount = 1\n"
                 for role, device, width, length in (
                     ("start_copy", "pfet_01v8_lvt", 1, 10), ("start_reference", "nfet_01v8_lvt", 2, 8),

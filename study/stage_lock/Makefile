@@ -42,10 +42,54 @@ startup: candidates/chosen.toml startup.py | $(BUILD)
 $(BUILD):
 	mkdir -p $@
 
-.PHONY: all fixed search startup settling
+.PHONY: all fixed search startup settling corners mismatch window seeds diluted scaled area wells
 
 # SETTLING
 # The tempco bench's first window against the end of a 24 us run, and the time step.
 settling: candidates/chosen.toml settling.py | $(BUILD)
 	python3 settling.py $< chosen box $(WORKERS)
 	python3 settling.py $< chosen step $(WORKERS)
+
+# CROSS CORNERS AND WELLS
+# The whole oscillator on the tran bench at the 25 points with the bench's kick and at 15 with the other,
+# with the pair wells' forward current and the npn estimate.
+CORNERS := $(shell for c in tt ss ff sf fs; do for t in 0 27 60 90 120; do printf "%s:%s:1," $$c $$t; done; done)$(shell for c in tt ss ff sf fs; do for t in 0 27 120; do printf "%s:%s:-1," $$c $$t; done; done | sed 's/,$$//')
+WINDOW := tt:27:1,ss:0:1,ff:120:1,fs:120:1,sf:0:1
+MPR_OFFSETS := -28,-22,-16,-12,-7.3,-5,-2.5,2.5,5,7.3,9,11,13,15,17,20
+
+corners: candidates/chosen.toml corners.py | $(BUILD)
+	python3 corners.py $< $(CORNERS) $(WORKERS) | tee $(BUILD)/corners.txt
+
+# Pair wells on vbn instead of the iref pin.
+wells: candidates/wells.toml probe.py | $(BUILD)
+	python3 probe.py $< tt:27:1,ss:0:1,sf:0:1,fs:0:1,ff:120:1,fs:120:1 $(WORKERS)
+
+# MISMATCH
+# Each device's sensitivity at +1 sigma, then the lock window in MPR's threshold (its 3-sigma
+# offset is 7.3 mV), then the kit's mismatch, seed by seed.
+mismatch: candidates/chosen.toml mismatch.py | $(BUILD)
+	python3 mismatch.py $< sensitivity tt:27:1,ss:0:1 $(WORKERS) | tee $(BUILD)/sensitivity.txt
+
+window: candidates/chosen.toml mismatch.py | $(BUILD)
+	python3 mismatch.py $< window $(WINDOW) MPR $(MPR_OFFSETS) $(WORKERS) | tee $(BUILD)/window.txt
+
+seeds: candidates/chosen.toml candidates/diluted.toml seeds.py | $(BUILD)
+	python3 seeds.py candidates/chosen.toml tt:27,ss:0 10 $(WORKERS) | tee $(BUILD)/seeds.txt
+	python3 seeds.py candidates/diluted.toml tt:27,ss:0 10 $(WORKERS) | tee -a $(BUILD)/seeds.txt
+
+# ATTEMPTS AT A NARROWER RATIO
+# The diluted loop and the scaled loop on the tempco bench, early and settled; larger stage devices.
+TEMPCO_POINTS := $(shell for c in tt ss ff; do for t in 0 20 27 40 60 80 100 120; do printf "%s:%s:1," $$c $$t; done; done | sed 's/,$$//')
+
+diluted: candidates/diluted.toml probe.py settling.py mismatch.py | $(BUILD)
+	python3 probe.py $< $(TEMPCO_POINTS) $(WORKERS)
+	python3 settling.py $< pull_b box $(WORKERS)
+	python3 mismatch.py $< sensitivity tt:27:1 $(WORKERS)
+
+scaled: candidates/scaled_loop.toml probe.py settling.py mismatch.py | $(BUILD)
+	python3 probe.py $< $(TEMPCO_POINTS) $(WORKERS)
+	python3 settling.py $< big_d box $(WORKERS)
+	python3 mismatch.py $< sensitivity tt:27:1,ss:0:1 $(WORKERS)
+
+area: candidates/stage_area.toml probe.py | $(BUILD)
+	python3 probe.py $< $(WINDOW) $(WORKERS)
