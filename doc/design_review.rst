@@ -308,9 +308,11 @@ reviewer's other figures were read and not rerun.
      - At ss and 0 °C a 3-sigma threshold offset of MPR puts vbp at 90.1 mV,
        under the 94.1 mV that keeps the replica sink saturated.
      - serious
-     - None yet. MN and MPR are sized again when the stage changes for
-       finding 17; the mc bench measures it.
-     - ``goolip:case:replica_offset``; mc bench (``osc:spec:freq_spread``)
+     - The stage of commit 75021d4 holds it: with MPR at ±3 sigma (±7.3 mV)
+       at ss and 0 °C vbp keeps 6.1 and 5.4 kT/q and the ring locks
+       (``make -C study/stage_lock window`` at commit 94068c6).
+     - ``goolip:case:replica_offset`` (closed); mc bench
+       (``osc:spec:freq_spread``)
    * - 20
      - Drain and source areas missing from the schematic
      - With junction areas and perimeters from the drawn fingers the
@@ -507,8 +509,10 @@ finding 34 on its own bench; the reviewer's other figures were read and not reru
        larger_loop, on the design of commit 75021d4). Taking the mirrors
        out of the ratio (MSR on MPR's drain, an amplifier on vbp) was
        proposed; a source follower cannot serve both ss 0 °C and ff 120 °C.
-       The mismatch window of the stage is the next issue's work.
-     - ``goolip:case:replica_offset``; mc bench (``osc:spec:freq_spread``)
+       The mirrors give r a shared sigma of 9.9% against a lock window of
+       −10.5% to +16.0%; the diluted loop and a scaled loop were tried and
+       not adopted (findings 38 to 44, ``doc/studies/stage_lock.rst``).
+     - ``goolip:case:lock_window``; mc bench (``osc:spec:freq_spread``)
    * - 33
      - No frequency margin for the tap wiring
      - The oscillator runs at 5.45 MHz at tt and 27 °C, 9% above the 5 MHz
@@ -539,9 +543,13 @@ finding 34 on its own bench; the reviewer's other figures were read and not reru
        the netlist lacks; the model's junction current reaches 25 nA only
        under finding 32's −3 sigma case.
      - minor
-     - None yet. The wells' bound under mismatch is the next issue's work,
-       and the deep n-well devices are checked in the extracted netlist.
-     - Next issue (the wells); part 3 extraction
+     - The npn, estimated from the kit's npn device, stays under 0.03% of a
+       tail at the 25 points. The wells' forward current reaches 0.42 nA at
+       the operating point and 1.59 nA as a mean while the ring runs, over
+       the plan's 0.25 nA; the wells on vbn stop the lock at ss and fs at
+       0 °C. The deep n-well devices are checked in the extracted netlist.
+     - ``goolip:case:well_forward`` (``make -C study/stage_lock corners``);
+       part 3 extraction
    * - 36
      - MI3 never reaches its mirror share
      - nb sits at 40 mV at ss and 0 °C, 13 mV at tt and 27 °C and 1 to 2 mV
@@ -582,13 +590,16 @@ change, findings 15 to 19 there) is covered as follows:
      - Covered by
    * - 15
      - The cross corners stop the ring; vbp at sf 0 °C; no bench at 90 °C
-     - The tran bench runs, locks and keeps its rows at sf and fs at 0, 27 and
-       120 °C, and the gain bench gives at least 9.3 (fs, 0 °C) (runs at
-       commit 75021d4). The points at 60 and 90 °C and vbp at sf 0 °C come
-       with the next issue.
+     - The tran bench runs and locks within 0.75° at the five corners at 0,
+       27, 60, 90 and 120 °C, within 0.64° with the other kick, and vbp keeps
+       at least 5.4 kT/q at sf and 0 °C (``make -C study/stage_lock corners``
+       at commit 94068c6); the gain bench gives at least 9.3 (fs, 0 °C).
    * - 16
      - Mismatch moves the load-to-tail ratio out of its window
-     - Next issue; ``goolip:case:replica_offset`` and finding 32
+     - Open: a 3-sigma spread of ±32.8% (±14.2% without the loop's mirrors)
+       against a window of −10.5% to +16.0% (``make -C study/stage_lock
+       mismatch window``); ``goolip:case:lock_window``. The replica case
+       ``goolip:case:replica_offset`` holds (vbp at 5.4 kT/q or more).
    * - 17
      - The supply table left out the tap-balance copies
      - The tran bench measures the whole oscillator with its copies: at most
@@ -600,3 +611,105 @@ change, findings 15 to 19 there) is covered as follows:
      - A stopped ring must not pass the phase row
      - ``tests/test_measure.py`` (a stopped ring gives phase 60° and duty 0 or
        100%); the ``load_pmos_2x`` fault reads 52 to 60° on its copy
+
+Review of the diluted replica loop
+----------------------------------
+
+To cut the loop mirror's share of the load limit (finding 32) we proposed moving the
+sink MSR from vbp to MPR's drain, where it takes about three quarters of MPR's
+current, and adding a small pull-down MRP on vbp, so that the loop MRA, MRB, MRG and
+MRH returns only the rest (candidate pull_b of ``study/stage_lock/candidates/diluted.toml``).
+One reviewer that had no part in it got only the statement of work, a design note of
+the change and the ring core's netlist with those sizes. It ran operating points,
+AC runs with the loop opened at MRB's gate, transients of up to 20 µs of the ring core
+with an ideal 150 nA source into iref and no tap loads, charge kicks into vbp and
+supply-ramp runs. It ran no Monte Carlo and simulated none of its fixes. The project
+did not rerun the reviewer's figures. We did not adopt the change: besides the
+findings below, it raised the tempco on the project's probe to 703, 926 and 600 ppm/°C
+at tt, ss and ff, against 536, 623 and 519 for the design as it stands (771, 1031 and
+626 against 670, 701 and 539 once the loop settles). It narrowed the ring's
+frequency spread over ten mismatch seeds from 19.9% to 11.2% at tt and 27 °C, and clk
+stopped in 4 of 10 seeds at ss and 0 °C against 8 (``doc/studies/stage_lock.rst``,
+Attempts at a narrower ratio and Seeds).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 34 8 22 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 38
+     - An upward step of vbp opens the loop
+     - Once MPR carries less than MSR's current, MRA cuts off and only MRP's
+       3.7 nA pulls vbp back. At tt and 27 °C, 10 fC into vbp took about 9 µs
+       to recover; 20 and 40 fC stopped the ring to the end of the 20 µs run.
+     - serious
+     - Change not adopted. A catch device from vbp to rd was proposed and not
+       simulated.
+     - This table; a charge-kick bench comes with any loop that returns only
+       part of MPR's current
+   * - 39
+     - The start-up aid trips 13 mV above the operating point and pulls vbp to
+       about 0.07 V
+     - MRJ copies only the rest (about 3.7 nA) against MSJ's 1.9 nA, and MRS
+       at full drive sinks about 4.5 µA, so after a 20 fC kick r lies far
+       above the window and the ring stops for more than 8 µs.
+     - serious
+     - Change not adopted. In the adopted loop MRJ copies all of MPR's
+       current against half of MSR's, so the trip sits at half the load
+       limit. A bounded pull-down was proposed and not simulated.
+     - Tran bench (start-up from the ramp at the 15 points)
+   * - 40
+     - The eight-unit MSJ string holds charge after the supply ramp
+     - At sf and 0 °C, 6 µs after the ramp, MSJ conducted 0.57 pA against
+       1.84 nA, so the aid was blind for about 8 µs and the ring was not
+       running 20 µs after the ramp.
+     - serious
+     - Change not adopted; the adopted MSJ is four units in series, and the
+       tran bench at sf and 0 °C settles before its kick (Tran bench at the
+       25 points, ``doc/studies/stage_lock.rst``). A single 0.42/8 device
+       was proposed for any longer string.
+     - Tran bench at sf 0 °C
+   * - 41
+     - The loop's pfet mirror runs out of headroom at fs and 120 °C
+     - MRG's diode sits at 79 mV (2.3 kT/q) and MRH's current is 1.24 times
+       MRA's, which costs 4.8% of MPR's current on the low side of the window.
+     - minor
+     - None yet. The adopted loop carries all of MPR's current and the same
+       mirror, so the error applies to it too and is part of the window's
+       low edge at the hot corners.
+     - Lock window at fs 120 °C (``make -C study/stage_lock window``)
+   * - 42
+     - The loop settles slowly
+     - Unity gain at 27 to 36 kHz; 12.6 to 18.1 µs from the ramp to within
+       10 mV.
+     - minor
+     - Known for the adopted loop as well (the tempco bench's settling,
+       ``doc/studies/stage_lock.rst``); the tran bench kicks at 25 µs.
+     - Tran bench
+   * - 43
+     - The note's frequencies are not reproduced from its netlist
+     - 8.17 MHz at tt and 27 °C against the note's 5.47.
+     - minor
+     - The reviewer's bench had no tap loads and an ideal reference; the note
+       did not name the bench. Study figures now name the bench and command.
+     - This table
+   * - 44
+     - The core's tempco with an ideal reference is over the row
+     - 1040, 1399 and 667 ppm/°C at tt, ss and ff on the reviewer's bench,
+       with the loop or an ideal one.
+     - serious
+     - On the project's tempco bench, with its reference mirror and tap
+       loads, the design gives 542, 664 and 515 ppm/°C; the ss row stays open.
+     - ``osc:spec:tempco_box/schematic``
+
+The reviewer also ran cases that held: with the ring running the loop has 57 to 62°
+of phase margin at 27 to 36 kHz at eight corner and temperature points, and vbp
+ripples by 0.15 to 0.32 mV; three starting guesses gave one operating point; every
+replica device stays saturated and MPR carries 95 to 100% of MSR's and MRP's current;
+±50 mV supply steps do not disturb the loop; the mismatch sensitivity of r to the
+replica and loop devices came to 2.8% root sum.

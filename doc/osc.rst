@@ -225,13 +225,22 @@ Lock of the two halves
 
 Each half of the ring (taps 0, 4 and 2, and taps 3, 1 and 5) is a single-ended ring
 of three inverters, and only the shared tails tie the two halves together. Before
-XX
+commit 75021d4 the tails ran in triode and could sink about twice one load's limit,
 so each stage passed its common mode and the halves settled 30 to 68° away from
 antiphase (design review, finding 17). Now every tail stays saturated, also while its
 stage switches, and the load limit is about half the tail. A stage then has a
 common-mode gain of at most 0.59 in magnitude and a differential gain of 10 to 32 at
-the balanced point, and the halves lock within 0.3° on the tran bench at tt, ss and ff
-at 0, 27 and 120 °C and within 0.73° at sf and fs (see Tran bench). The study behind the stage is ``doc/studies/stage_lock.rst``.
+the balanced point. On the tran bench the halves lock within 0.75° at all five
+corners at 0, 27, 60, 90 and 120 °C, and within 0.64° with the other kick at 0, 27
+and 120 °C (run: ``make -C study/stage_lock corners`` at commit 94068c6). The study
+behind the stage is ``doc/studies/stage_lock.rst``.
+
+Under the kit's mismatch the lock holds but the spacing does not. MP and MT of each
+stage move the tap spacing by 5.5 and 6.5° per sigma, and ten seeds at tt and 27 °C
+give worst tap errors of 7 to 28°. The ratio r of load limit to tail locks from
+−10.5% to +16.0% of its nominal value at every corner (the lower edge set at ff and
+120 °C, the upper at fs and 120 °C), against a 3-sigma spread of ±32.8%, most of it
+from the replica loop's mirrors (``doc/studies/stage_lock.rst``, Lock window).
 
 Stage and bias
 --------------
@@ -240,11 +249,17 @@ Stage and bias
   output down with the whole tail less the load's limit, and the side that turns off
   charges through a load that can give only about half the tail. The tail node must
   stay at least 4kT/q above vss while the stage switches. It keeps 4.7 to 5.0 kT/q at
-  the study's 11 points, a thin margin that the next issue's mismatch runs must keep.
+  the study's 11 points, but falls under 4kT/q once r is 3 to 6% low, and to 3.1 kT/q
+  with a 3-sigma offset of MPR at ss and 0 °C, where the ring still locks.
 * The pair sits in isolated p-wells (deep n-well on vdd) tied to the iref pin, which
   is MI1's drop above vbn. The wells are forward biased by up to about 0.5 V at ss and
   0 °C, which lowers the pair's threshold where the stack is tightest, and by nothing
-  at 120 °C. The well current stays in the nanoampere range.
+  at 120 °C. The current into the wells reaches 0.42 nA at the operating point (fs,
+  0 °C) and 1.59 nA as a mean while the ring runs (fs, 90 °C), over the 0.25 nA bound
+  (``goolip:case:well_forward``). The vertical npn of each well (n+ emitter, deep
+  n-well collector on vdd) is estimated from the kit's npn at under 0.03% of a tail at
+  every point. With the wells on vbn instead the tails fall to 2.5 kT/q at ss and fs
+  at 0 °C.
 * MP's limit comes from the replica. MNR and MPR mirror one load, and MSR sinks a copy
   of the tail. MPR's drain sits on the diode MRA, and MRB, MRG and MRH return its
   current into vbp against MSR, so vbp settles where MPR carries MSR's current. MPR's
@@ -629,15 +644,18 @@ and a 10 µs transient with a largest time step of 2 ns. With 5 µs, 12 of the 4
 samples found no settled window once the settle rule also waited for the tap phase
 (run: ``signoff sim signoff/osc.toml mc --schematic --samples 40`` at commit 75021d4).
 
+The bench prints each sample's worst tap phase error beside its frequency and duty.
 With the stage of commit 75021d4 the 40 samples give sigma/mean 0.443 over the 39
 that settle, against the row's 0.08 (run: ``signoff sim signoff/osc.toml mc --schematic
---samples 40`` at commit 3f819d5). Sample 9 still drifts at the end of its 10 µs run
-and gives no figure, and clk stops in samples 10, 11, 29, 31 and 35. The 34 running
-samples spread from 4.65 to 8.72 MHz (sigma/mean 0.199). The replica loop's pfet
-mirror, 1/10 µm, sets the load limit against the tail, and its offset moves the
-frequency by about 30% a sigma (design review, finding 32). The stage's mismatch
-window is the next issue's work. At commit 5ee77ae, with the triode tails, the spread
-was 0.237 with two stopped clocks.
+--samples 40`` at commit 94068c6, the same figure as at commit 3f819d5). Sample 9
+still drifts at the end of its 10 µs run and gives no figure. The ring stops in
+samples 10 and 31, and clk stops while the ring runs in samples 11, 29 and 35. The 34
+running samples spread from 4.65 to 8.72 MHz (sigma/mean 0.199), with worst tap
+phase errors of 6.3 to 46.9° (sample 25, 5.35 MHz). The replica loop's mirrors set
+the load limit against the tail, and their offsets move the frequency by 4.5 to 12% a
+sigma at tt (design review, finding 32); MP and MT of each stage set the tap spacing
+(``doc/studies/stage_lock.rst``, Mismatch sensitivity). At commit 5ee77ae, with the
+triode tails, the spread was 0.237 with two stopped clocks.
 
 Compensation direction
 ----------------------

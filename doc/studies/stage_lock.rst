@@ -1044,12 +1044,773 @@ which setting makes the figure converge. The tempco bench keeps its 8 µs run at
 until that is settled, and the tran bench's 2 ns step was checked only on the whole
 oscillator after 25 to 40 µs (Start-up and bench timing).
 
+
+Cross corners
+-------------
+
+The design of commit 75021d4 was run on the whole oscillator's tran bench at the five corners
+and at 0, 27, 60, 90 and 120 °C with the bench's kick, and at 0, 27 and 120 °C with
+the other kick (20 nA drawn out of tap1). Every one of the 40 runs starts from the
+supply ramp, locks and keeps clk running. The worst tap phase error is 0.75° (fs,
+0 °C), the frequency runs from 4.816 MHz (sf, 120 °C) to 5.803 MHz (fs, 120 °C) and
+the duty from 47.2 to 51.7%. vbp keeps at least 5.4 kT/q (sf, 0 °C) while the ring
+runs, against the 4 kT/q that keeps MSR saturated (plan's review, finding 15), and
+the iref pin keeps 0.235 V of headroom (fs, 0 °C). The supply reaches 1.30 and
+1.31 µA at ff and fs at 120 °C, and at most 1.053 µA (ff) at 27 °C, where the supply
+row holds. Run: ``make -C study/stage_lock corners`` (``corners.py``) at commit 94068c6, on the
+sizes of commit 75021d4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 12 12 10 12 10
+
+   * - Point
+     - f (MHz)
+     - phase error (°)
+     - other kick (°)
+     - duty (%)
+     - vbp least (kT/q)
+     - supply (µA)
+   * - tt 0 °C
+     - 5.271
+     - 0.20
+     - 0.13
+     - 49.2
+     - 10.1
+     - 0.925
+   * - tt 27 °C
+     - 5.460
+     - 0.09
+     - 0.07
+     - 50.1
+     - 12.4
+     - 1.017
+   * - tt 60 °C
+     - 5.569
+     - 0.07
+     - 
+     - 50.8
+     - 14.8
+     - 1.098
+   * - tt 90 °C
+     - 5.462
+     - 0.15
+     - 
+     - 50.7
+     - 16.6
+     - 1.138
+   * - tt 120 °C
+     - 5.281
+     - 0.13
+     - 0.09
+     - 51.0
+     - 18.1
+     - 1.173
+   * - ss 0 °C
+     - 5.270
+     - 0.42
+     - 0.30
+     - 47.2
+     - 5.7
+     - 0.875
+   * - ss 27 °C
+     - 5.391
+     - 0.20
+     - 0.09
+     - 49.0
+     - 8.5
+     - 0.972
+   * - ss 60 °C
+     - 5.519
+     - 0.09
+     - 
+     - 50.2
+     - 11.1
+     - 1.071
+   * - ss 90 °C
+     - 5.459
+     - 0.22
+     - 
+     - 50.8
+     - 13.2
+     - 1.121
+   * - ss 120 °C
+     - 5.294
+     - 0.22
+     - 0.24
+     - 50.7
+     - 15.0
+     - 1.143
+   * - ff 0 °C
+     - 5.370
+     - 0.07
+     - 0.07
+     - 50.6
+     - 14.5
+     - 0.969
+   * - ff 27 °C
+     - 5.610
+     - 0.04
+     - 0.15
+     - 50.8
+     - 16.4
+     - 1.053
+   * - ff 60 °C
+     - 5.637
+     - 0.21
+     - 
+     - 50.9
+     - 18.5
+     - 1.131
+   * - ff 90 °C
+     - 5.516
+     - 0.13
+     - 
+     - 51.5
+     - 20.0
+     - 1.190
+   * - ff 120 °C
+     - 5.343
+     - 0.12
+     - 0.12
+     - 50.4
+     - 21.2
+     - 1.297
+   * - sf 0 °C
+     - 4.880
+     - 0.06
+     - 0.11
+     - 48.4
+     - 5.4
+     - 0.937
+   * - sf 27 °C
+     - 5.113
+     - 0.07
+     - 0.06
+     - 49.8
+     - 8.1
+     - 1.023
+   * - sf 60 °C
+     - 5.122
+     - 0.11
+     - 
+     - 50.4
+     - 10.9
+     - 1.080
+   * - sf 90 °C
+     - 4.965
+     - 0.09
+     - 
+     - 50.8
+     - 13.1
+     - 1.104
+   * - sf 120 °C
+     - 4.816
+     - 0.28
+     - 0.17
+     - 50.5
+     - 14.9
+     - 1.130
+   * - fs 0 °C
+     - 5.509
+     - 0.75
+     - 0.64
+     - 50.5
+     - 15.1
+     - 0.867
+   * - fs 27 °C
+     - 5.656
+     - 0.35
+     - 0.49
+     - 50.7
+     - 17.0
+     - 0.978
+   * - fs 60 °C
+     - 5.800
+     - 0.25
+     - 
+     - 50.7
+     - 18.9
+     - 1.095
+   * - fs 90 °C
+     - 5.779
+     - 0.28
+     - 
+     - 50.8
+     - 20.3
+     - 1.188
+   * - fs 120 °C
+     - 5.803
+     - 0.25
+     - 0.25
+     - 51.7
+     - 21.5
+     - 1.313
+
+MPR stays saturated at fs and 120 °C, where xr and vbp come within about 0.2 V of
+each other, because the replica loop holds its drain on MRA rather than on its gate.
+The loop's review (``doc/design_review.rst``, findings 32 to 37) found 83 to 90° of
+phase margin with the ring running.
+
+Wells
+-----
+
+The pair's isolated p-wells sit on the iref pin, so their junctions with the n+
+source (tail) and drains (taps) are forward biased where iref lies above those nodes.
+``corners.py`` joins the wells to iref through a 0 V source in its own copy of the
+netlist and reads the current into them, at the operating point, as a mean over the
+bench's settled window and as a peak over the whole run. The vertical npn that each
+well forms (n+ emitter, p-well base, deep n-well on vdd as collector) is not in the
+MOS models. We estimate its collector current from the kit's
+sky130_fd_pr__npn_05v5_W1p00L1p00 at the same corner and temperature: its collector
+current per µm² of emitter against the base-emitter voltage, above its value at zero
+bias, times each n+ region's area (AS, AD) at that region's voltage under iref. The
+density was checked against the model card's IS, NF and temperature law at one point
+(``tests/test_stage_lock.py``, within 3%).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 12 14 14 14
+
+   * - Point
+     - forward bias at the operating point (mV)
+     - well current, operating point (nA)
+     - well current, window mean (nA)
+     - start-up peak (nA, at µs)
+     - npn estimate, window mean (nA)
+     - npn estimate, window peak (% of a tail)
+   * - tt 0 °C
+     - 381
+     - 0.026
+     - 0.159
+     - 27.4 at 0.87
+     - 0.0011
+     - 0.0017
+   * - tt 27 °C
+     - 301
+     - 0.027
+     - 0.210
+     - 29.5 at 0.84
+     - 0.0018
+     - 0.0023
+   * - tt 60 °C
+     - 202
+     - 0.029
+     - 0.272
+     - 33.0 at 0.00
+     - 0.0027
+     - 0.0031
+   * - tt 90 °C
+     - 110
+     - 0.025
+     - 0.319
+     - 38.5 at 0.00
+     - 0.0035
+     - 0.0038
+   * - tt 120 °C
+     - 22
+     - -0.011
+     - 0.354
+     - 46.7 at 0.00
+     - 0.0045
+     - 0.0047
+   * - ss 0 °C
+     - 441
+     - 0.158
+     - 0.661
+     - 53.9 at 0.94
+     - 0.0079
+     - 0.011
+   * - ss 27 °C
+     - 360
+     - 0.144
+     - 0.660
+     - 55.3 at 0.91
+     - 0.0084
+     - 0.011
+   * - ss 60 °C
+     - 261
+     - 0.140
+     - 0.777
+     - 56.8 at 0.87
+     - 0.011
+     - 0.012
+   * - ss 90 °C
+     - 168
+     - 0.126
+     - 0.831
+     - 57.6 at 0.83
+     - 0.012
+     - 0.013
+   * - ss 120 °C
+     - 74
+     - 0.076
+     - 0.821
+     - 62.4 at 0.00
+     - 0.012
+     - 0.013
+   * - ff 0 °C
+     - 326
+     - 0.007
+     - 0.049
+     - 10.3 at 0.80
+     - 0.00012
+     - 0.00025
+   * - ff 27 °C
+     - 248
+     - 0.007
+     - 0.067
+     - 13.1 at 0.00
+     - 0.00031
+     - 0.00046
+   * - ff 60 °C
+     - 150
+     - 0.007
+     - 0.095
+     - 18.0 at 0.00
+     - 0.00061
+     - 0.00072
+   * - ff 90 °C
+     - 63
+     - 0.003
+     - 0.121
+     - 29.1 at 0.79
+     - 0.00097
+     - 0.001
+   * - ff 120 °C
+     - -29
+     - -0.038
+     - 0.107
+     - 45.2 at 0.74
+     - 0.0012
+     - 0.0013
+   * - sf 0 °C
+     - 302
+     - 0.005
+     - 0.031
+     - 11.5 at 0.88
+     - 3.8e-05
+     - 9.9e-05
+   * - sf 27 °C
+     - 219
+     - 0.004
+     - 0.039
+     - 13.3 at 0.85
+     - 0.00011
+     - 0.0002
+   * - sf 60 °C
+     - 120
+     - 0.002
+     - 0.055
+     - 15.4 at 0.81
+     - 0.00028
+     - 0.00037
+   * - sf 90 °C
+     - 37
+     - -0.002
+     - 0.076
+     - 34.1 at 31.96
+     - 0.00057
+     - 0.00063
+   * - sf 120 °C
+     - 2
+     - -0.025
+     - 0.160
+     - 22.9 at 0.74
+     - 0.0019
+     - 0.0019
+   * - fs 0 °C
+     - 472
+     - 0.417
+     - 1.277
+     - 60.4 at 0.00
+     - 0.018
+     - 0.026
+   * - fs 27 °C
+     - 392
+     - 0.376
+     - 1.320
+     - 64.1 at 0.86
+     - 0.02
+     - 0.026
+   * - fs 60 °C
+     - 295
+     - 0.351
+     - 1.479
+     - 64.7 at 0.00
+     - 0.024
+     - 0.027
+   * - fs 90 °C
+     - 204
+     - 0.310
+     - 1.586
+     - 69.5 at 0.00
+     - 0.027
+     - 0.028
+   * - fs 120 °C
+     - 101
+     - 0.181
+     - 1.083
+     - 77.8 at 0.00
+     - 0.017
+     - 0.017
+
+The npn estimate stays under 0.03% of a tail at every point, so the vertical npn
+needs no change of bias. The wells' own forward current does not hold the 0.25 nA
+bound that we set for it: at the operating point it reaches 0.417 nA at fs and 0 °C and exceeds
+0.25 nA at fs from 0 to 90 °C, and as a mean over the window it exceeds 0.25 nA at 13
+of the 25 points (at most 1.586 nA, fs and 90 °C). The mean exceeds the operating
+point because the tails dip while a stage switches. The start-up peak (up to 77.8 nA)
+comes at the start of the run, where the bench's reference already feeds iref while
+the block's supply is still at 0 V, so the wells carry the whole reference current;
+a supply that ramps the reference with the block would not show it.
+
+One attempt at a lower well bias was run: the pair wells on vbn, one MI1 drop under
+iref (``candidates/wells.toml``, ``make -C study/stage_lock wells``, the ring core on
+the tempco bench). The tails fall to 2.5 kT/q at ss and at fs at 0 °C and the halves
+settle 58 and 60° from antiphase there, so the forward bias is what keeps the stage
+working cold. A bias between vbn and iref needs a new node and was not tried. The
+bound stays open as ``goolip:case:well_forward``.
+
+Mismatch sensitivity
+--------------------
+
+Each device's threshold was moved by one sigma of the kit's mismatch model, the
+Pelgrom slope of ``sw_mm_vth0`` in ``continuous/models_global.spice`` over the root
+of the device's whole gate area. The slopes are 3.356 mV·µm for nfet_01v8, 5.456 for
+nfet_01v8_lvt, 5.856 for pfet_01v8 and 10.89 for pfet_01v8_lvt. ``mismatch.py`` puts
+a gate source on every unit of the device (stage 1's P side for MD, MN and MP, the
+whole tail MT1), runs the ring core on the tempco bench for 16 µs and reads the first
+settled window after 10 µs. The ratio r (load limit over tail) comes from two study
+copies at the operating point: stage 1's P-side MN and MP with the drain held at
+0.3 V, and MT1 with its drain held at 0.3 V. The hand figure is the device's gm/Id
+times sigma, through the load's gm/Id degenerated by MN for MP, MN, MPR and MNR, and
+one to one through the loop for MRA, MRB, MRG, MRH and MSR.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 12 12 12 12 12
+
+   * - Device
+     - sigma (mV)
+     - Δr, run (%)
+     - Δr, hand (%)
+     - Δf, tt (%)
+     - Δ phase, tt (°)
+     - Δr at ss 0 °C (%)
+   * - MD1P
+     - 8.42
+     - 0.00
+     - 0
+     - −0.04
+     - 1.08
+     - 0.00
+   * - MN1P
+     - 0.31
+     - −0.35
+     - −0.35
+     - −0.08
+     - 1.02
+     - −0.37
+   * - MP1P
+     - 1.52
+     - −1.74
+     - −1.74
+     - −0.42
+     - 5.50
+     - −1.86
+   * - MT1
+     - 0.70
+     - 1.87
+     - 1.85
+     - 0.31
+     - 6.46
+     - 2.01
+   * - MNR
+     - 0.76
+     - 0.85
+     - 0.87
+     - 1.36
+     - 0.01
+     - 0.91
+   * - MPR
+     - 2.44
+     - 2.80
+     - 2.79
+     - 5.42
+     - 0.03
+     - 2.97
+   * - MSR
+     - 1.04
+     - −2.70
+     - −2.84
+     - −3.00
+     - −0.03
+     - −2.89
+   * - MRA
+     - 1.93
+     - −4.79
+     - −5.05
+     - −4.49
+     - −0.05
+     - −5.10
+   * - MRB
+     - 1.93
+     - 5.07
+     - 5.05
+     - 11.98
+     - 0.01
+     - 5.43
+   * - MRG
+     - 3.44
+     - −4.78
+     - −4.97
+     - −4.49
+     - −0.05
+     - −5.28
+   * - MRH
+     - 3.44
+     - 5.06
+     - 4.96
+     - 11.94
+     - 0.01
+     - 5.62
+   * - MM1
+     - 0.68
+     - 0.00
+     - 0
+     - 1.52
+     - 0.00
+     - 0.00
+
+MI1, MI2 and MI3 move r by less than 0.01% and the frequency by at most 0.33% at tt
+and 27 °C. At ss and 0 °C the frequency reading itself scatters by about 3% from run
+to run (MI1's 0.15 mV moves it by −3.2%), because the window opens while the loop is
+still settling, so the table gives only r there. Run: ``make -C study/stage_lock
+mismatch`` at commit 94068c6.
+
+Two groups of devices act in different ways:
+
+* The loop's mirrors MRA, MRB, MRG and MRH set MPR's current one to one, so each moves
+  r by about 5% per sigma at every stage together, and the frequency by 4.5 to 12% at
+  tt (up to 35% at ss). With MPR, MSR and MNR they give r a shared sigma of 10.6%, and
+  the frequency a sigma of about 19%.
+* MP and MT of each stage dominate the tap spacing: 5.5 and 6.5° per sigma of one
+  device, against about 1° for MN and MD. They move one stage's r by 1.7 and 1.9%
+  per sigma, 2.6% for the stage together.
+
+The hand figures agree with the runs within 6%. The shared part also predicts the
+spread of the seeds below: a frequency sigma of 19.2% from the table against 19.9%
+over the ten seeds at tt and 27 °C.
+
+MP's area costs tap capacitance. With MP as eight strings of two 3.2/4 in series
+(twice the area, and MPR built the same way so that r stays), the ring core runs at
+2.98 MHz at tt and 27 °C against 5.38 MHz on the same probe, because the extra
+drains sit on the taps (candidate load_matched, ``make -C study/stage_lock area``). MT's area costs no tap
+capacitance, but a tail built from strings of units does not carry what one unit of
+twice the length carries: twelve strings of two 2.5/4 put the tails at 2.4 to 3.5
+kT/q and the halves 18 to 61° apart, and at fs and 120 °C the ring never settles
+(candidate tail_series). With every vbn mirror device built the same way
+(all_matched) the stage locks at four of five points but
+runs at 3.2 to 4.7 MHz, and at ff and 120 °C the tails fall to 2.7 kT/q and the
+halves sit 14° apart.
+
+Lock window
+-----------
+
+MPR moves r at every stage at once, so its offset sweeps the window. At each of
+five points, the ring core ran with MPR's threshold moved from −28 to +20 mV
+(``make -C study/stage_lock window`` at commit 94068c6). Below the nominal ratio the
+tails fall under 4 kT/q once r is 3 to 6% low, but the ring still locks and swings,
+and only at ff and 120 °C does it lose the lock. Above it the load limit takes the
+whole tail and the ring stops.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 22 22 22
+
+   * - Point
+     - r
+     - lowest r that locks (and the next)
+     - highest r that runs (and the next)
+     - tails under 4 kT/q below
+   * - tt 27 °C
+     - 0.528
+     - −27.5% (none lower tried)
+     - +21.2% (stops at +25.3%)
+     - −2.8% (4.18), −5.5% (3.53)
+   * - ss 0 °C
+     - 0.536
+     - −29.0% (none lower tried)
+     - +16.9% (stops at +19.7%)
+     - −3.0% (4.21), −5.9% (3.58)
+   * - ff 120 °C
+     - 0.519
+     - −10.5% (19.8° at −13.8%)
+     - +20.3% (none higher tried)
+     - −2.3% (4.26), −4.5% (3.70)
+   * - fs 120 °C
+     - 0.537
+     - −16.4% (3.1° at −20.1%)
+     - +16.0% (stops at +19.1%)
+     - −2.1% (4.49), −4.2% (3.99)
+   * - sf 0 °C
+     - 0.517
+     - −28.9% (none lower tried)
+     - +22.5% (stops at +26.9%)
+     - −3.0% (4.31), −5.9% (3.61)
+
+The window common to the five points runs from −10.5% to +16.0% of the nominal r,
+set by ff at 120 °C below and fs at 120 °C above. (At ff and 120 °C the ring locked
+again at −22.7%, at 2.2°, but not in between.)
+
+Three-sigma estimate
+--------------------
+
+From the sensitivity table, one stage's r has a sigma of 2.6% from its own MP, MN
+and MT, and all stages share 4.0% from the replica MNR and MPR and the sink MSR. That
+gives 4.7% from the replica, the loads, the sink and the tails, a 3-sigma spread of
+±14.2%. The upper side (+14.2%) lies inside the window (+16.0%), the lower side does
+not (−10.5% at ff and 120 °C). The loop's mirrors add 9.9% in quadrature to the
+shared part, so with them the sigma is 10.9% and the 3-sigma spread ±32.8%, twice the
+window on either side. The structure does not hold 3 sigma inside its window, and this stays
+open as ``goolip:case:lock_window`` (plan's review, finding 16).
+
+The replica case of the plan's second review (``goolip:case:replica_offset``, finding
+19) holds: with MPR at ±3 sigma (±7.3 mV) at ss and 0 °C, vbp keeps 6.1 and 5.4 kT/q
+(4 kT/q keeps MSR saturated), and the ring locks at 4.28 and 7.22 MHz within 0.14°.
+At −3 sigma the tails fall to 3.1 kT/q while the ring still locks.
+
+Attempts at a narrower ratio
+----------------------------
+
+Three changes were tried to take the loop's mirrors out of r or shrink their offset,
+each at the points that bind and then on the tempco bench, where the design of
+commit 75021d4 gives 536, 623 and 519 ppm/°C at tt, ss and ff on the first window and
+670, 701 and 539 when read after the loop settles (``settling.py``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 14 26
+
+   * - Candidate
+     - Change
+     - Shared sigma of r
+     - Result
+   * - pull_b (``candidates/diluted.toml``)
+     - MSR on MPR's drain takes three quarters of MPR's current, a pull-down MRP
+       on vbp a quarter, and the loop returns only the rest
+     - 3.2% (tt, 27 °C)
+     - Tempco 703, 926 and 600 ppm/°C (first window), 771, 1031 and 626
+       (settled). The ring runs in all seeds but clk stops in 4 of 10 at ss and
+       0 °C. Review findings 38 to 44: an upward step of vbp opens the loop and
+       the start-up aid then stops the ring.
+   * - big_d (``candidates/scaled_loop.toml``)
+     - MPR and MSR four times the area from their own units, MRA and MRB 8/16,
+       MRG, MRH and MRJ 4/20
+     - 3.9% (tt, 27 °C)
+     - Tempco 846, 1052 and 624 ppm/°C settled; the loop settles more slowly,
+       and the frequency read on the first window is 3.7% under the settled one
+       at tt and 27 °C. big_e to big_g (only the pfet mirror, then MPR and MSR,
+       then MRA and MRB larger) give 574 to 673 ppm/°C at tt and 688 to 743 at ss
+       on the first window, against 536 and 623.
+   * - tail_series, load_series, load_matched, all_matched
+       (``candidates/stage_area.toml``)
+     - MP and MT, the per-stage devices, at two and four times the area
+     - per stage 1.6 to 2.3% (scaled from the table)
+     - The frequency halves where MP grows, and the tails leave saturation where
+       MT is built from strings (Mismatch sensitivity).
+
+We kept the design of commit 75021d4. The diluted loop narrows the shared part of r
+to about a third and the frequency spread over ten seeds from 19.9% to 11.2% at tt
+and 27 °C, but it costs 80 to 330 ppm/°C of tempco at every corner and brings the
+large-signal faults of findings 38 to 40. A wider window, rather than a narrower r,
+looks like the better lever: its lower edge is set at ff and 120 °C only.
+Run: ``make -C study/stage_lock diluted scaled area`` at commit 94068c6 (pull_b's
+sensitivity at tt and 27 °C with ``make diluted``).
+
+Seeds
+-----
+
+With the kit's mismatch alone (MC_MM_SWITCH=1, MC_PR_SWITCH=0) the whole oscillator
+ran on the mc bench for seeds 1 to 10 at tt 27 °C and at ss 0 °C (``make -C
+study/stage_lock seeds`` at commit 94068c6). The ring runs in every seed. clk comes
+through the buffer, which has not been sized again for this stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 14 14 14
+
+   * - Seed
+     - tt 27 °C: ring f (MHz)
+     - tt 27 °C: worst tap error (°)
+     - ss 0 °C: ring f (MHz)
+     - ss 0 °C: worst tap error (°), clk
+   * - 1
+     - 5.555
+     - 15.9
+     - 5.189
+     - 15.2, stopped
+   * - 2
+     - 5.578
+     - 15.3
+     - 4.916
+     - 20.0, runs
+   * - 3
+     - 8.144
+     - 10.7
+     - 8.576
+     - 10.6, stopped
+   * - 4
+     - 8.206
+     - 10.2
+     - 8.801
+     - 9.3, stopped
+   * - 5
+     - 6.343
+     - 13.7
+     - 6.794
+     - 12.4, stopped
+   * - 6
+     - 5.013
+     - 28.3
+     - 3.853
+     - 2.8, stopped
+   * - 7
+     - 8.409
+     - 20.8
+     - 9.221
+     - 24.3, stopped
+   * - 8
+     - 6.690
+     - 14.2
+     - 7.164
+     - 11.1, stopped
+   * - 9
+     - 5.315
+     - 25.3
+     - 4.471
+     - 23.6, runs
+   * - 10
+     - 5.865
+     - 6.7
+     - 6.130
+     - 5.3, stopped
+
+At tt and 27 °C the ring's frequency has a sigma over mean of 19.9% (5.01 to
+8.41 MHz), at ss and 0 °C 29.4% (3.85 to 9.22 MHz); the worst tap phase error of a
+seed reaches 28° (a spacing of 32 to 88°), from the per-stage MP and MT. clk stops in
+8 of 10 seeds at ss and 0 °C while the ring runs, the buffer margin of
+``goolip:case:buffer_margin``. pull_b gives 11.2% and 14.0% over the same seeds.
+
 Open
 ----
 
-* The tempco row at ss (664.3 ppm/°C against 600), and the solver's time-step
-  dependence of the tempco figures.
-* The loop mirror's offset (``doc/design_review.rst``, finding 32) and the frequency
-  margin for tap wiring (finding 33).
-* sf and fs at 60 and 90 °C, the stage under mismatch and the wells' bound come with
-  the next issue.
+* ``goolip:case:lock_window``: the 3-sigma spread of r (±32.8% with the loop's
+  mirrors, ±14.2% without) against the window of −10.5% to +16.0%.
+* ``goolip:case:well_forward``: the wells' forward current, 0.417 nA at the operating
+  point and 1.586 nA as a window mean at the worst points, against 0.25 nA.
+* The tap spacing under mismatch (up to 28° from 60° in ten seeds at tt and 27 °C),
+  set by MP and MT, whose area costs frequency or headroom.
+* The tempco row at ss and the solver's time-step dependence of the tempco figures.
+* The frequency margin for tap wiring (finding 33).
