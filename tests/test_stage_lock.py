@@ -1,12 +1,14 @@
 import importlib.util
 import math
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-STUDY = Path(__file__).parents[1] / "study/stage_lock"
+ROOT = Path(__file__).parents[1]
+STUDY = ROOT / "study/stage_lock"
 CASES = Path(__file__).parent / "cases"
 
 
@@ -182,3 +184,61 @@ def test_seed_ring_stopped_and_missing(tmp_path):
     from goolip import measure
     with pytest.raises(measure.MeasureError):
         seeds.ring(tmp_path / "nothing")
+
+
+def _junction_bin(width, length):
+    """jss, jsws, njs, xtis and tnom of the kit's nfet_01v8_lvt bin that holds W and L (m)."""
+    from goolip import tech
+    text = (tech.kit_root() / "libs.tech/combined/continuous/models_fet.spice").read_text()
+    for block in text.split("\n.model ")[1:]:
+        if not block.startswith("nlowvt_model."):
+            continue
+        block = block.split("\n.")[0]
+
+        def value(key):
+            found = re.search(rf"\b{key}\s*=\s*\{{?([-+\d.Ee]+)", block, re.I)
+            return float(found.group(1)) if found else None
+        # bins hold their lower bounds; the sizes come in um, so allow for rounding
+        length_m, width_m = length * (1 + 1e-9), width * (1 + 1e-9)
+        if value("lmin") <= length_m < value("lmax") and value("wmin") <= width_m < value("wmax"):
+            return {key: value(key) for key in ("jss", "jsws", "njs", "xtis", "tnom")}
+    raise AssertionError("no bin")
+
+
+def test_well_current_against_the_junction_law(tmp_path):
+    # BSIM4 source and drain diodes: I = (A jss + (P - W) jsws) F (exp(V / (njs V_T)) - 1),
+    # with the gate edge left out of the perimeter (perMod = 1, no jswgs in the card) and
+    # F = exp((Eg(Tnom)/V_T(Tnom) - Eg(T)/V_T(T) + xtis ln(T/Tnom)) / njs); the hand figure
+    # ignores the kit's narrowing of the junction width, so it reads about 12% low
+    corners = load("corners")
+    from goolip import netlist, table
+    sizes = table.osc_sizes(ROOT / "design/osc_sizes.toml")
+    text, areas, _tail_units, well = corners.sensed(netlist.osc(sizes, "test"))
+    assert well == "iref"
+    nodes = sorted(areas)
+    output = corners.ngspice(tmp_path, "op.spice", corners.op_deck(text, "ss", 0, nodes))
+    sensed = corners.printed(output, "i(v.xdut.vwell)")
+    base = corners.printed(output, "v(iref)")
+    level = {node: corners.printed(output, f"v({node if node.startswith('tap') else 'xdut.' + node})")
+             for node in nodes}
+    perimeter, width = {}, {}
+    for line in text.splitlines():
+        if line.startswith("XMD"):
+            words = line.split()
+            keys = dict(word.split("=") for word in words[6:])
+            for node, side in ((words[1], "D"), (words[3], "S")):
+                perimeter[node] = perimeter.get(node, 0.0) + float(keys[f"P{side}"])
+                width[node] = width.get(node, 0.0) + float(keys["W"])
+    pair = sizes["pair"]
+    card = _junction_bin(pair["width"] * 1e-6, pair["length"] * 1e-6)
+    boltzmann, kelvin, nominal = 8.617333e-5, 273.15, card["tnom"] + 273.15
+
+    def gap(kelvin):
+        return 1.16 - 7.02e-4 * kelvin ** 2 / (kelvin + 1108)
+    factor = math.exp((gap(nominal) / (boltzmann * nominal) - gap(kelvin) / (boltzmann * kelvin)
+                       + card["xtis"] * math.log(kelvin / nominal)) / card["njs"])
+    hand = sum((areas[node] * 1e-12 * card["jss"] + (perimeter[node] - width[node]) * 1e-6 * card["jsws"])
+               * factor * (math.exp((base - level[node]) / (card["njs"] * boltzmann * kelvin)) - 1)
+               for node in nodes)
+    print(f"well current at ss 0 C: {sensed:.4g} A sensed, {hand:.4g} A by hand")
+    assert sensed > 0 and 0.8 < hand / sensed < 1.05

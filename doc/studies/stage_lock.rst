@@ -1266,7 +1266,11 @@ sky130_fd_pr__npn_05v5_W1p00L1p00 at the same corner and temperature: its collec
 current per µm² of emitter against the base-emitter voltage, above its value at zero
 bias, times each n+ region's area (AS, AD) at that region's voltage under iref. The
 density was checked against the model card's IS, NF and temperature law at one point
-(``tests/test_stage_lock.py``, within 3%).
+(``tests/test_stage_lock.py``, within 3%). The sensed well current was checked the same
+way: at ss and 0 °C the operating point gives 0.158 nA, and the kit's junction law
+(BSIM4 area and sidewall saturation currents of the pair's bin, moved to 0 °C, at each
+node's voltage under iref) gives 0.138 nA by hand, 12% low because the hand figure
+takes the full drawn width off the perimeter.
 
 .. list-table::
    :header-rows: 1
