@@ -42,7 +42,7 @@ startup: candidates/chosen.toml startup.py | $(BUILD)
 $(BUILD):
 	mkdir -p $@
 
-.PHONY: all fixed search startup settling corners mismatch window seeds diluted scaled area wells
+.PHONY: all fixed search startup settling corners mismatch window seeds diluted scaled area wells inversion
 
 # SETTLING
 # The tempco bench's first window against the end of a 24 us run, and the time step.
@@ -92,4 +92,7 @@ scaled: candidates/scaled_loop.toml probe.py settling.py mismatch.py | $(BUILD)
 	python3 mismatch.py $< sensitivity tt:27:1,ss:0:1 $(WORKERS)
 
 area: candidates/stage_area.toml probe.py | $(BUILD)
+	python3 probe.py $< $(WINDOW) $(WORKERS)
+
+inversion: candidates/loop_inversion.toml probe.py | $(BUILD)
 	python3 probe.py $< $(WINDOW) $(WORKERS)
