@@ -1688,7 +1688,7 @@ At −3 sigma the tails fall to 3.1 kT/q while the ring still locks.
 Attempts at a narrower ratio
 ----------------------------
 
-Three changes were tried to take the loop's mirrors out of r or shrink their offset,
+Four changes were tried to take the loop's mirrors out of r or shrink their offset,
 each at the points that bind and then on the tempco bench, where the design of
 commit 75021d4 gives 536, 623 and 519 ppm/°C at tt, ss and ff on the first window and
 670, 701 and 539 when read after the loop settles (``settling.py``).
@@ -1724,13 +1724,22 @@ commit 75021d4 gives 536, 623 and 519 ppm/°C at tt, ss and ff on the first wind
      - per stage 1.6 to 2.3% (scaled from the table)
      - The frequency halves where MP grows, and the tails leave saturation where
        MT is built from strings (Mismatch sensitivity).
+   * - mi_a, mi_b, mi_c (``candidates/loop_inversion.toml``)
+     - The loop's mirrors at 0.42/20 (MRA and MRB also 0.42/8), nearer strong
+       inversion, where a threshold offset moves the current less
+     - not run
+     - At fs and 120 °C the ring stops: in mi_a MRH has 0.19 V against a
+       saturation voltage of 0.29 V, so MPR carries 14% more than MSR and r
+       is too high. Elsewhere the mirror's ratio moves and r rises (gain 4.6 to
+       12 against 10 to 32).
 
 We kept the design of commit 75021d4. The diluted loop narrows the shared part of r
 to about a third and the frequency spread over ten seeds from 19.9% to 11.2% at tt
 and 27 °C, but it costs 80 to 330 ppm/°C of tempco at every corner and brings the
 large-signal faults of findings 38 to 40. A wider window, rather than a narrower r,
 looks like the better lever: its lower edge is set at ff and 120 °C only.
-Run: ``make -C study/stage_lock diluted scaled area`` at commit 94068c6 (pull_b's
+Run: ``make -C study/stage_lock diluted scaled area`` at commit 94068c6 and
+``make -C study/stage_lock inversion`` at commit cbd695c (pull_b's
 sensitivity at tt and 27 °C with ``make diluted``).
 
 Seeds
