@@ -1469,12 +1469,21 @@ comes at the start of the run, where the bench's reference already feeds iref wh
 the block's supply is still at 0 V, so the wells carry the whole reference current;
 a supply that ramps the reference with the block would not show it.
 
-One attempt at a lower well bias was run: the pair wells on vbn, one MI1 drop under
-iref (``candidates/wells.toml``, ``make -C study/stage_lock wells``, the ring core on
-the tempco bench). The tails fall to 2.5 kT/q at ss and at fs at 0 °C and the halves
-settle 58 and 60° from antiphase there, so the forward bias is what keeps the stage
-working cold. A bias between vbn and iref needs a new node and was not tried. The
-bound stays open as ``goolip:case:well_forward``.
+Three attempts at a lower well bias were run on the ring core on the tempco bench
+(``candidates/wells.toml``, ``make -C study/stage_lock wells`` at commit af77593):
+
+* well_vbn, the pair wells on vbn, one MI1 drop under iref: the tails fall to 2.5 kT/q
+  at ss and at fs at 0 °C and the halves settle 58 and 60° from antiphase there.
+* well_source, each pair's wells on its own tail, with no forward bias: the halves
+  settle 56 to 58° apart at tt 27 °C and sf 0 °C, and the ring never settles at ss and
+  fs at 0 °C.
+* well_vbn_wide, the wells on vbn with a pair twice as wide: the ring runs at 3.98 to
+  4.71 MHz, under the 5 MHz row, with the tails at 3.4 kT/q and 4.8° at ss and 0 °C,
+  and never settles at fs and 0 °C.
+
+The forward bias is what keeps the stage working cold. A bias between vbn and iref
+needs a new node and was not tried. The bound stays open as
+``goolip:case:well_forward``.
 
 Mismatch sensitivity
 --------------------
