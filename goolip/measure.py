@@ -280,6 +280,18 @@ def tempco(folder, temps=TEMPCO_TEMPS, periods=TEMPCO_PERIODS, after=0.0):
 
 
 # TRAN BENCH
+def tran_window(time, wave, after=KICK_END_DEFAULT, periods=TRAN_PERIODS):
+    """The ring's settled window on tap0 - tap3 and the span it is read over.
+
+    A stopped ring is read over the end of the run.
+    """
+    taps = [wave[f"v(tap{index})"] for index in range(6)]
+    window = settled_window(time, wave["v(tap0)"] - wave["v(tap3)"], periods, after=after, taps=taps)
+    if window.freq:
+        return window, window.start, window.stop
+    return window, max(float(time[0]), float(time[-1]) - STOPPED_TAIL), float(time[-1])
+
+
 def tran(folder, after=KICK_END_DEFAULT, periods=TRAN_PERIODS, vdd=0.9):
     """Clock, tap phase and supply figures of tran.txt over the settled window.
 
@@ -289,11 +301,7 @@ def tran(folder, after=KICK_END_DEFAULT, periods=TRAN_PERIODS, vdd=0.9):
     time, wave = read_waveform(Path(folder) / "tran.txt", TRAN_COLUMNS)
     clk = wave["v(clk)"]
     taps = [wave[f"v(tap{index})"] for index in range(6)]
-    window = settled_window(time, wave["v(tap0)"] - wave["v(tap3)"], periods, after=after, taps=taps)
-    if window.freq:
-        start, stop = window.start, window.stop
-    else:
-        start, stop = max(float(time[0]), float(time[-1]) - STOPPED_TAIL), float(time[-1])
+    window, start, stop = tran_window(time, wave, after, periods)
     inside = (time >= start) & (time <= stop)
 
     # CLOCK EDGES

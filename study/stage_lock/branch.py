@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from goolip import measure, netlist, tech  # noqa: E402
-from probe import CELLS, candidates, cells  # noqa: E402
+from probe import candidates, cells  # noqa: E402
 
 BUILD = ROOT / "build/study/stage_lock/branch"
 SHOWN = (0, 27, 60, 90, 120)

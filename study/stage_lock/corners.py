@@ -32,7 +32,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from probe import BUILD, CELLS, ROOT, candidates, ngspice, points  # noqa: E402
+from probe import BUILD, CELLS, ROOT, candidates, ngspice, points, printed  # noqa: E402
 
 from goolip import measure, netlist, tech  # noqa: E402
 
@@ -155,14 +155,6 @@ def collector(folder, corner, celsius):
     return density, slope
 
 
-def printed(output, name):
-    for line in output.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0].lower() == name.lower() and words[1] == "=":
-            return float(words[2])
-    raise RuntimeError(f"no {name} in the ngspice output")
-
-
 # ONE POINT
 def one(job):
     name, (sizes, _reference), corner, celsius, kick = job
@@ -196,13 +188,7 @@ def one(job):
     except measure.MeasureError as error:
         figures["error"] = str(error)
         return name, corner, celsius, kick, figures
-    taps = [wave[f"v(tap{index})"] for index in range(6)]
-    window = measure.settled_window(time, wave["v(tap0)"] - wave["v(tap3)"], measure.TRAN_PERIODS,
-                                    after=KICK_END, taps=taps)
-    if window.freq:
-        start, stop = window.start, window.stop
-    else:
-        start, stop = float(time[-1]) - measure.STOPPED_TAIL, float(time[-1])
+    _window, start, stop = measure.tran_window(time, wave, after=KICK_END)
     inside = (time >= start) & (time <= stop)
     pin = wave["v(iref)"] if well_net == "iref" else wave["v(vbn)"]
     npn = sum(areas[node] * density(pin - wave[f"v({node})" if node.startswith("tap") else f"v(xdut.{node})"])

@@ -31,18 +31,15 @@ offset of OFFSETS (mV, comma-separated); each run prints the same figures.
 import math
 import re
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import probe  # noqa: E402
-from probe import BUILD, ROOT, candidates, ngspice, points  # noqa: E402
+from probe import BUILD, candidates, ngspice, points, printed  # noqa: E402
 
-from goolip import measure, netlist, tech  # noqa: E402
+from goolip import netlist, tech  # noqa: E402
 
 STOP = "16u"
 AFTER = 10e-6
@@ -165,14 +162,6 @@ def op_deck(ring_text, corner, celsius, devices):
         *shown, ".endc", ".end"]) + "\n"
 
 
-def printed(output, name):
-    for line in output.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0].lower() == name.lower() and words[1] == "=":
-            return float(words[2])
-    raise RuntimeError(f"no {name} in the ngspice output")
-
-
 def ratio(folder, ring_text, corner, celsius, devices=()):
     output = ngspice(folder, "ratio.spice", op_deck(ring_text, corner, celsius, devices))
     load = printed(output, "i(v.xdut.vprobe_load)")
@@ -198,52 +187,6 @@ def ratio(folder, ring_text, corner, celsius, devices=()):
     return figures
 
 
-def ring_run(folder, ring_text, corner, celsius, kick):
-    ngspice(folder, "ring.spice", ring_deck(ring_text, corner, celsius, kick))
-    taps = [f"v(tap{index})" for index in range(6)]
-    names = taps + ["i(vdd)", "i(v.xreference.vsense)", "v(iref)"] + probe.PROBES.split()
-    time, wave = measure.read_waveform(folder / f"tempco_{celsius}.txt", names)
-    try:
-        window = measure.settled_window(time, wave["v(tap0)"] - wave["v(tap3)"], measure.TEMPCO_PERIODS,
-                                        after=AFTER, taps=[wave[tap] for tap in taps])
-    except measure.MeasureError as error:
-        return {"freq_mhz": math.nan, "error": str(error)}
-    if not window.freq:
-        return {"freq_mhz": 0.0, "phase_deg": measure.STOPPED_PHASE_DEG}
-    inside = (time >= window.start) & (time <= window.stop)
-    thermal = probe.BOLTZMANN_OVER_Q * (celsius + 273.15)
-    tail = min(float(wave[f"v(xdut.tail{stage})"][inside].min()) for stage in (1, 2, 3))
-    return {"freq_mhz": window.freq / 1e6,
-            "phase_deg": measure.phase_error(time, [wave[tap] for tap in taps], window.start, window.stop),
-            "tail_min_kt": tail / thermal,
-            "vbp_min_kt": float(wave["v(xdut.vbp)"][inside].min()) / thermal}
-
-
-def ring_deck(ring_text, corner, celsius, kick):
-    """The committed tempco bench at one temperature with this study's ring netlist."""
-    bench = probe.BENCH.read_text().splitlines()
-    stripped = [line.strip() for line in bench]
-    for needed in (probe.SWEEP, probe.TRAN, probe.WRITE):
-        if needed not in stripped:
-            raise RuntimeError(f"{probe.BENCH} no longer has the line {needed!r} that this study edits")
-    body = []
-    for line in bench[1:]:
-        if line.strip() == probe.SWEEP:
-            line = f"foreach celsius {celsius}"
-        elif line.strip() == probe.TRAN:
-            line = f"  tran 1n {STOP} 0 1n"
-        elif line.strip() == probe.WRITE:
-            line = f"  {probe.WRITE} {probe.PROBES}"
-        elif line.strip() == ".end":
-            line = f".param kick={kick}\n.end"
-        body.append(line)
-    kit = tech.kit_root()
-    head = [f"goolip mismatch study at {corner}",
-            f".lib {kit}/libs.tech/combined/sky130.lib.spice {corner}", ".param vdd=0.9",
-            f".include {probe.CELLS}", ring_text]
-    return "\n".join(head + body) + "\n"
-
-
 def one(job):
     name, sizes, corner, celsius, kick, device, volts = job
     label = f"{device or 'none'}_{1e3 * volts:+.2f}mV"
@@ -253,7 +196,7 @@ def one(job):
     if device:
         text = offset(text, device, volts)
     figures = ratio(folder, text, corner, celsius, [device for device in DEVICES if has(text, device)])
-    figures.update(ring_run(folder, text, corner, celsius, kick))
+    figures.update(probe.lock(None, folder, corner, celsius, kick, STOP, ring_text=text, after=AFTER))
     return name, corner, celsius, device, volts, figures
 
 

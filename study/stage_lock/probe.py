@@ -97,7 +97,7 @@ def cells(folder, reference):
     return path
 
 
-def deck(sizes, corner, celsius, kick, stop, bench_cells=CELLS):
+def deck(sizes, corner, celsius, kick, stop, bench_cells=CELLS, ring_text=None):
     bench = BENCH.read_text().splitlines()
     stripped = [line.strip() for line in bench]
     for needed in (SWEEP, TRAN, WRITE):
@@ -117,7 +117,8 @@ def deck(sizes, corner, celsius, kick, stop, bench_cells=CELLS):
     kit = tech.kit_root()
     head = [f"goolip stage lock study at {corner}",
             f".lib {kit}/libs.tech/combined/sky130.lib.spice {corner}", ".param vdd=0.9",
-            f".include {bench_cells}", netlist.ring(sizes, "study/stage_lock/probe.py", source="a candidate")]
+            f".include {bench_cells}",
+            ring_text or netlist.ring(sizes, "study/stage_lock/probe.py", source="a candidate")]
     return "\n".join(head + body) + "\n"
 
 
@@ -167,23 +168,24 @@ def ngspice(folder, name, text):
 def printed(output, name):
     for line in output.splitlines():
         words = line.split()
-        if len(words) == 3 and words[0] == name and words[1] == "=":
+        if len(words) == 3 and words[0].lower() == name.lower() and words[1] == "=":
             return float(words[2])
     raise RuntimeError(f"no {name} in the ngspice output")
 
 
-def lock(sizes, folder, corner, celsius, kick, stop, bench_cells=CELLS):
-    ngspice(folder, "lock.spice", deck(sizes, corner, celsius, kick, stop, bench_cells))
+def lock(sizes, folder, corner, celsius, kick, stop, bench_cells=CELLS, ring_text=None, after=KICK_END):
+    """The ring core's figures over its first settled window after `after` (s)."""
+    ngspice(folder, "lock.spice", deck(sizes, corner, celsius, kick, stop, bench_cells, ring_text))
     taps = [f"v(tap{index})" for index in range(6)]
     names = taps + ["i(vdd)", "i(v.xreference.vsense)", "v(iref)"] + PROBES.split()
     time, wave = measure.read_waveform(folder / f"tempco_{celsius}.txt", names)
     try:
         window = measure.settled_window(time, wave["v(tap0)"] - wave["v(tap3)"], measure.TEMPCO_PERIODS,
-                                        after=KICK_END, taps=[wave[tap] for tap in taps])
+                                        after=after, taps=[wave[tap] for tap in taps])
     except measure.MeasureError as error:
         return {"freq_mhz": math.nan, "error": str(error)}
     if not window.freq:
-        return {"freq_mhz": 0.0}
+        return {"freq_mhz": 0.0, "phase_deg": measure.STOPPED_PHASE_DEG}
     inside = (time >= window.start) & (time <= window.stop)
     span = window.stop - window.start
 
@@ -201,6 +203,7 @@ def lock(sizes, folder, corner, celsius, kick, stop, bench_cells=CELLS):
         "swing_mv": 1e3 * swing,
         "supply_na": 1e9 * (mean(-wave["i(vdd)"]) + mean(wave["i(v.xreference.vsense)"])),
         "vbp_mv": 1e3 * mean(wave["v(xdut.vbp)"]),
+        "vbp_min_kt": float(wave["v(xdut.vbp)"][inside].min()) / thermal,
         "iref_v": mean(wave["v(iref)"]),
     }
 

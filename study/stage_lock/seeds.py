@@ -68,10 +68,7 @@ def one(job):
 def ring(folder):
     """The ring's own frequency (tap0 against tap3), which runs on where clk may stop."""
     time, wave = measure.read_waveform(folder / "tran.txt", measure.TRAN_COLUMNS)
-    taps = [wave[f"v(tap{index})"] for index in range(6)]
-    window = measure.settled_window(time, wave["v(tap0)"] - wave["v(tap3)"], measure.TRAN_PERIODS,
-                                    after=KICK_END, taps=taps)
-    return window.freq / 1e6
+    return measure.tran_window(time, wave, after=KICK_END)[0].freq / 1e6
 
 
 def main(argv):

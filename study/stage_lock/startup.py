@@ -18,7 +18,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from probe import BUILD, CELLS, ROOT, candidates, cells, ngspice, points  # noqa: E402
+from probe import BUILD, ROOT, candidates, cells, ngspice, points  # noqa: E402
 
 from goolip import measure, netlist, tech  # noqa: E402
 
