@@ -292,11 +292,23 @@ def tran_window(time, wave, after=KICK_END_DEFAULT, periods=TRAN_PERIODS):
     return window, max(float(time[0]), float(time[-1]) - STOPPED_TAIL), float(time[-1])
 
 
-def tran(folder, after=KICK_END_DEFAULT, periods=TRAN_PERIODS, vdd=0.9):
-    """Clock, tap phase and supply figures of tran.txt over the settled window.
+def lock_time(time, wave, ramp, periods=TRAN_PERIODS):
+    """Seconds from the end of the supply ramp to the first settled, locked window after it.
+
+    A ring that is stopped at the end of the run gives the whole run after the ramp.
+    """
+    if not float(time[0]) <= ramp < float(time[-1]):
+        raise MeasureError(f"the ramp's end {ramp:g} s lies outside the run")
+    window, _, _ = tran_window(time, wave, ramp, periods)
+    return (window.start if window.freq else float(time[-1])) - ramp
+
+
+def tran(folder, after=KICK_END_DEFAULT, periods=TRAN_PERIODS, vdd=0.9, ramp=None):
+    """Clock, tap phase and supply figures of tran.txt over the settled window after the kick.
 
     A stopped ring is read over the end of the run and a stopped clock over the window,
-    with failing figures in place of the ones they cannot give.
+    with failing figures in place of the ones they cannot give. With the end of the supply
+    ramp, lock_us gives the time from it to the first settled window.
     """
     time, wave = read_waveform(Path(folder) / "tran.txt", TRAN_COLUMNS)
     clk = wave["v(clk)"]
@@ -326,6 +338,8 @@ def tran(folder, after=KICK_END_DEFAULT, periods=TRAN_PERIODS, vdd=0.9):
         idd_ua=1e6 * time_mean(time, supply, start, stop),
         iref_headroom_v=vdd - float(wave["v(iref)"][inside].max()),
     )
+    if ramp is not None:
+        figures["lock_us"] = 1e6 * lock_time(time, wave, ramp, periods)
     if not window.freq:
         return figures
     figures["phase_error_deg"] = phase_error(time, taps, start, stop)
@@ -359,7 +373,7 @@ def gain(folder):
     return {"stage_gain": math.hypot(real, imag)}
 
 
-USAGE = "usage: python3 -m goolip.measure tempco [KICK_S] | tran [KICK_S] | gain"
+USAGE = "usage: python3 -m goolip.measure tempco [KICK_S] | tran [KICK_S [RAMP_END_S]] | gain"
 
 
 def main(argv):
@@ -374,7 +388,8 @@ def main(argv):
             figures["tc_ppm"] = ppm
         elif command == "tran":
             figures = tran(folder, after=float(argv[2]) if len(argv) > 2 else KICK_END_DEFAULT,
-                           vdd=float(os.environ.get("SIGNOFF_VDD") or 0.9))
+                           vdd=float(os.environ.get("SIGNOFF_VDD") or 0.9),
+                           ramp=float(argv[3]) if len(argv) > 3 else None)
         else:
             figures = gain(folder)
     except MeasureError as error:

@@ -170,7 +170,8 @@ def _gain_stage(buffer, number, side, positive, negative):
     lines += _device(f"{name}N", buffer["pair"], output, negative, tail)
     lines += _device(f"{name}D", buffer["mirror_diode"], mirror, mirror, "vdd")
     lines += _device(f"{name}O", buffer["mirror_output"], output, mirror, "vdd")
-    lines += _device(f"{name}T", buffer["tail"], tail, "vbn", "vss")
+    tail_row = buffer["tail"] if number == 3 else buffer.get("copy_tail", buffer["tail"])
+    lines += _device(f"{name}T", tail_row, tail, "vbn", "vss")
     return lines
 
 

@@ -43,6 +43,7 @@ START_ROLES = ("start_copy", "start_reference", "start_inverter_n", "start_inver
 OPTIONAL_ROLES = ("replica_cascode", "replica_pull") + LOOP_ROLES + START_ROLES
 BUFFER_ROLES = ("pair", "mirror_diode", "mirror_output", "tail", "inverter_n", "inverter_p",
                 "gate_n", "gate_p", "driver_n", "driver_p")
+OPTIONAL_BUFFER_ROLES = ("copy_tail",)  # tail of the load copies on stages 1 and 2, else tail
 DEVICE_KEYS = {"device", "width", "length", "count"}
 BRANCH_KEYS = DEVICE_KEYS | {"drain", "gate", "source"}
 OPTIONAL_KEYS = {"series", "well"}  # well: a net, or "source" for the string's own source
@@ -99,10 +100,11 @@ def osc_sizes(path=None, text=None):
         buffer = data["buffer"]
         if not isinstance(buffer, dict):
             raise TableError(f"{label}: buffer is not a table")
-        unknown, missing = set(buffer) - set(BUFFER_ROLES), set(BUFFER_ROLES) - set(buffer)
+        unknown = set(buffer) - set(BUFFER_ROLES) - set(OPTIONAL_BUFFER_ROLES)
+        missing = set(BUFFER_ROLES) - set(buffer)
         if unknown or missing:
             raise TableError(f"{label}: buffer has unknown roles {sorted(unknown)} "
                              f"or lacks {sorted(missing)}")
         sizes["buffer"] = {role: _device_row(label, f"buffer.{role}", buffer[role], DEVICE_KEYS)
-                           for role in BUFFER_ROLES}
+                           for role in BUFFER_ROLES + OPTIONAL_BUFFER_ROLES if role in buffer}
     return sizes

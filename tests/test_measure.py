@@ -291,13 +291,16 @@ def clock_corners(stop, duty=0.5, rise=2e-9, fall=2e-9, delay=20e-9, **_):
 
 
 def write_tran(folder, clock=None, lags=None, swing=0.2, growth=0.0, idd=-0.9e-6,
-               reference=0.15e-6, iref=None, stop=3e-6, drop=None):
-    """tran.txt in the wrdata layout, sampled 1 ns apart and at every clk corner."""
+               reference=0.15e-6, iref=None, stop=3e-6, drop=None, onset=0.0):
+    """tran.txt in the wrdata layout, sampled 1 ns apart and at every clk corner.
+
+    The taps sit at their mid-level until onset, then swing at once.
+    """
     clock = clock or {}
     time = np.concatenate([np.arange(0, stop, 1e-9), clock_corners(stop, **clock)])
     time = np.unique(np.round(time[(time >= 0) & (time < stop)], 15))
     lags = lags or [60 * index for index in range(6)]
-    envelope = swing * (1 + growth * time)
+    envelope = swing * (1 + growth * time) * (time >= onset)
     columns = {"v(clk)": square(time, **clock)}
     for index, lag in enumerate(lags):
         columns[f"v(tap{index})"] = 0.45 + envelope * np.sin(2 * np.pi * RING * time - np.deg2rad(lag))
@@ -407,6 +410,53 @@ def test_tran_main_reads_the_supply(tmp_path, monkeypatch, capsys):
     assert list(printed) == ["freq_mhz", "duty_pct", "clk_high_v", "clk_low_v", "fft_freq_mhz",
                              "fft_error_pct", "phase_error_deg", "idd_ua", "iref_headroom_v"]
     assert float(printed["iref_headroom_v"]) == pytest.approx(0.4)
+
+
+# LOCK TIME
+# The settle rule opens the window four crossings after the first quiet period (one period of
+# amplitude and three of tap phase), so a ring that swings fully from `onset` locks at
+# onset plus four periods, less the part of a period before its first rising crossing.
+def expected_lock_us(onset, ramp):
+    period = 1 / RING
+    first = math.ceil(onset / period) * period
+    return 1e6 * (first + 4 * period - ramp)
+
+
+@pytest.mark.parametrize("onset", [20e-6, 30.9e-6])
+def test_lock_time_by_hand(tmp_path, onset):
+    write_tran(tmp_path, stop=onset + 6e-6, onset=onset)
+    figures = measure.tran(tmp_path, after=onset + 2e-6, ramp=1e-6)
+    assert figures["lock_us"] == pytest.approx(expected_lock_us(onset, 1e-6), abs=2e-3)
+    assert (figures["lock_us"] > 30) is (onset > 30e-6)
+
+
+def test_lock_time_of_a_stopped_ring_is_the_whole_run(tmp_path):
+    write_tran(tmp_path, swing=0.0, stop=40e-6)
+    figures = measure.tran(tmp_path, after=25e-6, ramp=1e-6)
+    assert figures["lock_us"] == pytest.approx(39.0 - 1e-3, abs=2e-3)
+    assert figures["freq_mhz"] == 0
+
+
+@pytest.mark.parametrize("ramp", [-1e-6, 5e-6])
+def test_lock_time_with_the_ramp_outside_the_run_fails(tmp_path, ramp):
+    write_tran(tmp_path, stop=4e-6)
+    with pytest.raises(measure.MeasureError, match="outside the run"):
+        measure.tran(tmp_path, after=1e-7, ramp=ramp)
+
+
+def test_tran_main_prints_the_lock_time(tmp_path, monkeypatch, capsys):
+    write_tran(tmp_path, stop=8e-6, onset=2e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "tran", "4e-6", "1e-6"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["lock_us"]) == pytest.approx(expected_lock_us(2e-6, 1e-6), abs=2e-3)
+
+
+def test_tran_main_with_a_garbled_ramp_fails(tmp_path, monkeypatch):
+    write_tran(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        measure.main(["measure", "tran", "1e-7", "one"])
 
 
 def garble(folder):

@@ -252,6 +252,15 @@ def test_driver_follows_the_table():
     assert "W=0.84 L=0.15" in line
 
 
+def test_load_copies_take_their_own_tail():
+    text = SAMPLE + "\n" + BUFFER + "\n[buffer.copy_tail]\ndevice = \"nfet_01v8_lvt\"\nwidth = 0.9\nlength = 4\ncount = 1\n"
+    tails = {line.split()[0]: line for line in osc_text(text).splitlines() if re.match(r"XB[AB]\dT_1 ", line)}
+    assert sorted(tails) == [f"XB{side}{stage}T_1" for side in "AB" for stage in (1, 2, 3)]
+    for label, line in tails.items():
+        assert ("W=0.9 " in line) is (label[3] != "3")
+    assert all("W=0.9 " not in line for line in osc_text().splitlines() if line.startswith("XB"))
+
+
 def test_osc_has_no_multiplier():
     for line in osc_text().splitlines():
         if line.startswith("X"):
