@@ -1,8 +1,10 @@
 goolip tran bench: oscillator from a supply ramp
 
 * SUPPLIES
-* The block's supply ramps in 1 us. The bias nodes then take up to about 16 us to settle at ss and
-* 0 C, so the kick comes after that and the window opens once the amplitude has settled.
+* The block's supply ramps in 1 us. The ring starts by itself once the replica loop has brought
+* vbp in (here from the solver's own small asymmetries), and the post script reads lock_us from
+* the end of the ramp to the first settled window (at most about 22 us, at fs and 0 C). The kick
+* comes after that, and the other figures are read over the settled window after the kick.
 vdd vdd 0 pwl(0 0 1u {vdd})
 vreference reference 0 0.9
 vload load 0 0.9

@@ -29,12 +29,12 @@ XMP1N_1 tap3 vbp x1n x1n sky130_fd_pr__pfet_01v8_lvt W=3.2 L=4 AD=0.448 AS=0.448
 XMP1N_2 tap3 vbp x1n x1n sky130_fd_pr__pfet_01v8_lvt W=3.2 L=4 AD=0.448 AS=0.448 PD=3.48 PS=3.48
 XMP1N_3 tap3 vbp x1n x1n sky130_fd_pr__pfet_01v8_lvt W=3.2 L=4 AD=0.448 AS=0.448 PD=3.48 PS=3.48
 XMP1N_4 tap3 vbp x1n x1n sky130_fd_pr__pfet_01v8_lvt W=3.2 L=4 AD=0.448 AS=0.448 PD=3.48 PS=3.48
-XMT1_1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=4 AD=0.35 AS=0.35 PD=2.78 PS=2.78
-XMT1_2 tail1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=4 AD=0.35 AS=0.35 PD=2.78 PS=2.78
-XMT1_3 tail1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=4 AD=0.35 AS=0.35 PD=2.78 PS=2.78
-XMT1_4 tail1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=4 AD=0.35 AS=0.35 PD=2.78 PS=2.78
-XMT1_5 tail1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=4 AD=0.35 AS=0.35 PD=2.78 PS=2.78
-XMT1_6 tail1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=4 AD=0.35 AS=0.35 PD=2.78 PS=2.78
+XMT1_1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
+XMT1_2 tail1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
+XMT1_3 tail1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
+XMT1_4 tail1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
+XMT1_5 tail1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
+XMT1_6 tail1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
 * STAGE 2
 XMD2P_1 tap4 tap0 tail2 iref sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.0588 AS=0.0588 PD=0.7 PS=0.7
 XMD2P_2 tap4 tap0 tail2 iref sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.0588 AS=0.0588 PD=0.7 PS=0.7
@@ -64,12 +64,12 @@ XMP2N_1 tap4 vbp x2n x2n sky130_fd_pr__pfet_01v8_lvt W=3.2 L=4 AD=0.448 AS=0.448
 XMP2N_2 tap4 vbp x2n x2n sky130_fd_pr__pfet_01v8_lvt W=3.2 L=4 AD=0.448 AS=0.448 PD=3.48 PS=3.48
 XMP2N_3 tap4 vbp x2n x2n sky130_fd_pr__pfet_01v8_lvt W=3.2 L=4 AD=0.448 AS=0.448 PD=3.48 PS=3.48
 XMP2N_4 tap4 vbp x2n x2n sky130_fd_pr__pfet_01v8_lvt W=3.2 L=4 AD=0.448 AS=0.448 PD=3.48 PS=3.48
-XMT2_1 tail2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=4 AD=0.35 AS=0.35 PD=2.78 PS=2.78
-XMT2_2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=4 AD=0.35 AS=0.35 PD=2.78 PS=2.78
-XMT2_3 tail2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=4 AD=0.35 AS=0.35 PD=2.78 PS=2.78
-XMT2_4 tail2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=4 AD=0.35 AS=0.35 PD=2.78 PS=2.78
-XMT2_5 tail2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=4 AD=0.35 AS=0.35 PD=2.78 PS=2.78
-XMT2_6 tail2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=4 AD=0.35 AS=0.35 PD=2.78 PS=2.78
+XMT2_1 tail2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
+XMT2_2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
+XMT2_3 tail2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
+XMT2_4 tail2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
+XMT2_5 tail2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
+XMT2_6 tail2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
 * STAGE 3
 XMD3P_1 tap5 tap1 tail3 iref sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.0588 AS=0.0588 PD=0.7 PS=0.7
 XMD3P_2 tap5 tap1 tail3 iref sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.0588 AS=0.0588 PD=0.7 PS=0.7
@@ -99,12 +99,12 @@ XMP3N_1 tap5 vbp x3n x3n sky130_fd_pr__pfet_01v8_lvt W=3.2 L=4 AD=0.448 AS=0.448
 XMP3N_2 tap5 vbp x3n x3n sky130_fd_pr__pfet_01v8_lvt W=3.2 L=4 AD=0.448 AS=0.448 PD=3.48 PS=3.48
 XMP3N_3 tap5 vbp x3n x3n sky130_fd_pr__pfet_01v8_lvt W=3.2 L=4 AD=0.448 AS=0.448 PD=3.48 PS=3.48
 XMP3N_4 tap5 vbp x3n x3n sky130_fd_pr__pfet_01v8_lvt W=3.2 L=4 AD=0.448 AS=0.448 PD=3.48 PS=3.48
-XMT3_1 tail3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=4 AD=0.35 AS=0.35 PD=2.78 PS=2.78
-XMT3_2 tail3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=4 AD=0.35 AS=0.35 PD=2.78 PS=2.78
-XMT3_3 tail3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=4 AD=0.35 AS=0.35 PD=2.78 PS=2.78
-XMT3_4 tail3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=4 AD=0.35 AS=0.35 PD=2.78 PS=2.78
-XMT3_5 tail3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=4 AD=0.35 AS=0.35 PD=2.78 PS=2.78
-XMT3_6 tail3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.5 L=4 AD=0.35 AS=0.35 PD=2.78 PS=2.78
+XMT3_1 tail3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
+XMT3_2 tail3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
+XMT3_3 tail3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
+XMT3_4 tail3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
+XMT3_5 tail3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
+XMT3_6 tail3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
 * REPLICA
 XMNR_1 vdd vdd xr xr sky130_fd_pr__nfet_01v8_lvt W=13 L=1 AD=1.82 AS=1.82 PD=13.28 PS=13.28
 XMNR_2 vdd vdd xr xr sky130_fd_pr__nfet_01v8_lvt W=13 L=1 AD=1.82 AS=1.82 PD=13.28 PS=13.28
@@ -117,15 +117,15 @@ XMRG_1 rg rg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=10 AD=0.265 AS=0.265 PD=2
 XMRH_1 vbp rg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=10 AD=0.265 AS=0.265 PD=2.53 PS=2.53
 * START-UP AID
 XMRJ_1 st rg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=10 AD=0.265 AS=0.265 PD=2.53 PS=2.53
-XMSJ_1_1 st vbn msj_1_1 vss sky130_fd_pr__nfet_01v8_lvt W=3.45 L=4 AD=0.483 AS=0.483 PD=3.73 PS=3.73
-XMSJ_1_2 msj_1_1 vbn msj_1_2 vss sky130_fd_pr__nfet_01v8_lvt W=3.45 L=4 AD=0.483 AS=0.483 PD=3.73 PS=3.73
-XMSJ_1_3 msj_1_2 vbn msj_1_3 vss sky130_fd_pr__nfet_01v8_lvt W=3.45 L=4 AD=0.483 AS=0.483 PD=3.73 PS=3.73
-XMSJ_1_4 msj_1_3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=3.45 L=4 AD=0.483 AS=0.483 PD=3.73 PS=3.73
+XMSJ_1_1 st vbn msj_1_1 vss sky130_fd_pr__nfet_01v8_lvt W=3.59 L=4 AD=0.5026 AS=0.5026 PD=3.87 PS=3.87
+XMSJ_1_2 msj_1_1 vbn msj_1_2 vss sky130_fd_pr__nfet_01v8_lvt W=3.59 L=4 AD=0.5026 AS=0.5026 PD=3.87 PS=3.87
+XMSJ_1_3 msj_1_2 vbn msj_1_3 vss sky130_fd_pr__nfet_01v8_lvt W=3.59 L=4 AD=0.5026 AS=0.5026 PD=3.87 PS=3.87
+XMSJ_1_4 msj_1_3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=3.59 L=4 AD=0.5026 AS=0.5026 PD=3.87 PS=3.87
 XMUN_1 su st vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XMUP_1 su st vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XMRS_1 vbp su vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
-XMSR_1_1 vbp vbn msr_1_1 vss sky130_fd_pr__nfet_01v8_lvt W=3.45 L=4 AD=0.483 AS=0.483 PD=3.73 PS=3.73
-XMSR_1_2 msr_1_1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=3.45 L=4 AD=0.483 AS=0.483 PD=3.73 PS=3.73
+XMSR_1_1 vbp vbn msr_1_1 vss sky130_fd_pr__nfet_01v8_lvt W=3.59 L=4 AD=0.5026 AS=0.5026 PD=3.87 PS=3.87
+XMSR_1_2 msr_1_1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=3.59 L=4 AD=0.5026 AS=0.5026 PD=3.87 PS=3.87
 * MIRROR AND BRANCH
 XMM1_1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 AD=0.28 AS=0.28 PD=2.28 PS=2.28
 XMM1_2 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 AD=0.28 AS=0.28 PD=2.28 PS=2.28
@@ -157,67 +157,67 @@ XMI3_2 nb vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=1.8 L=4 AD=0.252 AS=0.252 PD
 XMI3_3 nb vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=1.8 L=4 AD=0.252 AS=0.252 PD=2.08 PS=2.08
 XMI3_4 nb vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=1.8 L=4 AD=0.252 AS=0.252 PD=2.08 PS=2.08
 * BUFFER GAIN STAGES ON STAGE 1, LOAD COPIES
-XBA1P_1 ma1 tap0 ta1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
-XBA1N_1 oa1 tap3 ta1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBA1P_1 ma1 tap0 ta1 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBA1N_1 oa1 tap3 ta1 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBA1D_1 ma1 ma1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBA1O_1 oa1 ma1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBA1T_1 ta1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=3.5 L=4 AD=0.9275 AS=0.9275 PD=7.53 PS=7.53
-XBIA1N_1 sa1 oa1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBIA1N_1 sa1 oa1 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBIA1P_1 sa1 oa1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
-XBB1P_1 mb1 tap3 tb1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
-XBB1N_1 ob1 tap0 tb1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBB1P_1 mb1 tap3 tb1 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBB1N_1 ob1 tap0 tb1 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBB1D_1 mb1 mb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBB1O_1 ob1 mb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBB1T_1 tb1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=3.5 L=4 AD=0.9275 AS=0.9275 PD=7.53 PS=7.53
-XBIB1N_1 sb1 ob1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBIB1N_1 sb1 ob1 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBIB1P_1 sb1 ob1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 * BUFFER GAIN STAGES ON STAGE 2, LOAD COPIES
-XBA2P_1 ma2 tap1 ta2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
-XBA2N_1 oa2 tap4 ta2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBA2P_1 ma2 tap1 ta2 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBA2N_1 oa2 tap4 ta2 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBA2D_1 ma2 ma2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBA2O_1 oa2 ma2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBA2T_1 ta2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=3.5 L=4 AD=0.9275 AS=0.9275 PD=7.53 PS=7.53
-XBIA2N_1 sa2 oa2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBIA2N_1 sa2 oa2 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBIA2P_1 sa2 oa2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
-XBB2P_1 mb2 tap4 tb2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
-XBB2N_1 ob2 tap1 tb2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBB2P_1 mb2 tap4 tb2 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBB2N_1 ob2 tap1 tb2 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBB2D_1 mb2 mb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBB2O_1 ob2 mb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBB2T_1 tb2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=3.5 L=4 AD=0.9275 AS=0.9275 PD=7.53 PS=7.53
-XBIB2N_1 sb2 ob2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBIB2N_1 sb2 ob2 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBIB2P_1 sb2 ob2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 * BUFFER GAIN STAGES ON STAGE 3
-XBA3P_1 ma3 tap2 ta3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
-XBA3N_1 oa3 tap5 ta3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBA3P_1 ma3 tap2 ta3 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBA3N_1 oa3 tap5 ta3 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBA3D_1 ma3 ma3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBA3O_1 oa3 ma3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBA3T_1 ta3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=3.5 L=4 AD=0.9275 AS=0.9275 PD=7.53 PS=7.53
-XBIA3N_1 sa3 oa3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBIA3N_1 sa3 oa3 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBIA3P_1 sa3 oa3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
-XBB3P_1 mb3 tap5 tb3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
-XBB3N_1 ob3 tap2 tb3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBB3P_1 mb3 tap5 tb3 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBB3N_1 ob3 tap2 tb3 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBB3D_1 mb3 mb3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBB3O_1 ob3 mb3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBB3T_1 tb3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=3.5 L=4 AD=0.9275 AS=0.9275 PD=7.53 PS=7.53
-XBIB3N_1 sb3 ob3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBIB3N_1 sb3 ob3 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBIB3P_1 sb3 ob3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 * SECOND INVERTERS
-XBJA3N_1 pa3 sa3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBJA3N_1 pa3 sa3 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBJA3P_1 pa3 sa3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
-XBJB3N_1 pb3 sb3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBJB3N_1 pb3 sb3 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBJB3P_1 pb3 sb3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 * C-ELEMENT
-XBC1_1 clock_n sa3 gate_down_series vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
-XBC2_1 gate_down_series pb3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
-XBC3_1 clock_n clock_p gate_down_hold vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
-XBC4_1 gate_down_hold sa3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
-XBC5_1 gate_down_hold pb3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBC1_1 clock_n sa3 gate_down_series vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBC2_1 gate_down_series pb3 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBC3_1 clock_n clock_p gate_down_hold vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBC4_1 gate_down_hold sa3 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBC5_1 gate_down_hold pb3 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBC6_1 gate_up sa3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBC7_1 gate_up pb3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBC8_1 clock_n clock_p gate_up vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBC9_1 gate_up_series sa3 gate_up vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBC10_1 clock_n pb3 gate_up_series vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
-XBC11N_1 clock_p clock_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBC11N_1 clock_p clock_n vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBC11P_1 clock_p clock_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 * OUTPUT INVERTER
 XBON_1 clk clock_p vss vss sky130_fd_pr__nfet_01v8 W=0.63 L=0.15 AD=0.167 AS=0.167 PD=1.79 PS=1.79

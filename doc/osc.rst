@@ -541,6 +541,10 @@ bench's settle rule and takes every figure from that window:
      - clk resampled onto a uniform grid over the same window, Hann window, numpy
        FFT, parabolic interpolation of the log magnitude at the peak; the error is
        taken against freq_mhz
+   * - lock_us
+     - time from the end of the supply ramp (1 µs) to the start of the first settled
+       window after it, found by the same settle rule; a ring that is stopped at the
+       end of the run gives the whole run after the ramp
 
 A stopped ring or a stopped clk prints every figure, with values that fail their
 rows (freq_mhz = 0, phase error 60°, duty 0 or 100%, FFT error 100%), so the run is

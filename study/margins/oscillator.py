@@ -10,18 +10,20 @@ Keys, each with the bench's own value where it is not given:
   kick_us=1       start of the 20 ns kick, in us
   stop_us=45      end of the run, in us
   consumers=1     split the supply by consumer (see CONSUMERS)
+  startup=1       times from the end of the ramp until vbp stays within 5% and 1% of its level
+                  over the run's last microsecond, and until tap0 - tap3 first swings 50 mV
   workers=8       ngspice runs at once, one thread each
 
-One line a point: the tran bench's figures over its first settled window after the kick,
-lock_us (the window's start less the end of the supply ramp) and the least level of vbp over
-the window.
+One line a point: the tran bench's figures over its first settled window after the kick, with
+lock_us, and the least level of vbp over that window.
 """
 
-import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
@@ -37,8 +39,10 @@ KICK = re.compile(r"^(ikick|iother) (\S+) (\S+) pwl\(0 0 ([0-9.]+)u 0 ([0-9.]+)u
 TRAN = re.compile(r"^tran 1n ([0-9.]+)u 0 2n$")
 RAMP = re.compile(r"^vdd vdd 0 pwl\(0 0 ([0-9.]+)u \{vdd\}\)$")
 WRITE = "wrdata tran.txt"
+START_AMPLITUDE = 0.05  # V of tap0 - tap3 that counts as a running ring
+START_SPAN = 0.5e-6
 DEFAULTS = {"tap_ff": 0.0, "output_ff": 0.0, "kick_us": None, "stop_us": None, "consumers": 0.0,
-            "workers": 8}
+            "startup": 0.0, "workers": 8}
 
 # CONSUMERS
 # Each device that connects to vdd draws from its consumer's own vdd node, joined to vdd by a 0 V
@@ -49,6 +53,7 @@ CONSUMERS = (
     ("replica", r"XMNR_"),
     ("replica loop", r"XMR[GH]_"),
     ("start-up aid", r"XMRJ_|XMUP_"),
+    ("compensation branch", r"XMI\d_"),
     ("buffer gain stages on stages 1 and 2", r"XB[AB][12][DO]_"),
     ("buffer gain stages on stage 3", r"XB[AB]3[DO]_"),
     ("first inverters on stages 1 and 2", r"XBI[AB][12]P_"),
@@ -136,6 +141,22 @@ def deck(sizes, corner, celsius, kick, chosen, bench_cells=CELLS):
     return "\n".join(head + body) + "\n"
 
 
+def settle_time(time, wave, start, tolerance):
+    """Seconds from start until wave stays within tolerance of its mean over the last microsecond."""
+    final = float(np.mean(wave[time >= time[-1] - 1e-6]))
+    outside = np.nonzero((time >= start) & (np.abs(wave - final) > tolerance * abs(final)))[0]
+    return float(time[outside[-1]]) - start if len(outside) else 0.0
+
+
+def start_time(time, signal, start, threshold=START_AMPLITUDE, span=START_SPAN):
+    """Seconds from start to the first span of the run over which signal swings more than threshold."""
+    for begin in np.arange(start, float(time[-1]) - span, span / 2):
+        inside = (time >= begin) & (time < begin + span)
+        if np.ptp(signal[inside]) > threshold:
+            return float(begin) - start
+    raise measure.MeasureError(f"the signal never swings {threshold:g} V over {span:g} s")
+
+
 def kick_end(chosen):
     """End of the kick in s: the bench's 25.03 us, or the moved kick's start plus 30 ns."""
     return 2.503e-5 if chosen["kick_us"] is None else (chosen["kick_us"] + 0.03) * 1e-6
@@ -146,18 +167,22 @@ def one(job):
     folder = BUILD / tag / name / f"{corner}{celsius}_kick{'+' if kick > 0 else '-'}"
     folder.mkdir(parents=True, exist_ok=True)
     ngspice(folder, "tran.spice", deck(sizes, corner, celsius, kick, chosen, cells(folder, reference)))
-    used = range(len(CONSUMERS)) if chosen["consumers"] else ()
+    used = split(netlist.osc(sizes, "study/margins/oscillator.py"))[1] if chosen["consumers"] else ()
     columns = measure.TRAN_COLUMNS + ("v(xdut.vbp)",) + tuple(f"i(v.xdut.vconsumer{index})" for index in used)
     time, wave = measure.read_waveform(folder / "tran.txt", columns)
     try:
-        figures = measure.tran(folder, after=kick_end(chosen))
+        figures = measure.tran(folder, after=kick_end(chosen), ramp=ramp_end())
         window, start, stop = measure.tran_window(time, wave, kick_end(chosen))
     except measure.MeasureError as error:
         return name, corner, celsius, kick, {"error": str(error)}
     thermal = 8.617333e-5 * (celsius + 273.15)
     inside = (time >= start) & (time <= stop)
-    figures["lock_us"] = 1e6 * (start - ramp_end()) if window.freq else math.inf
     figures["vbp_min_kt"] = float(wave["v(xdut.vbp)"][inside].min()) / thermal
+    if chosen["startup"]:
+        ramp = ramp_end()
+        figures["vbp_5pct_us"] = 1e6 * settle_time(time, wave["v(xdut.vbp)"], ramp, 0.05)
+        figures["vbp_1pct_us"] = 1e6 * settle_time(time, wave["v(xdut.vbp)"], ramp, 0.01)
+        figures["start_us"] = 1e6 * start_time(time, wave["v(tap0)"] - wave["v(tap3)"], ramp)
     for index in used:
         figures[f"consumer{index}_na"] = 1e9 * measure.time_mean(time, wave[f"i(v.xdut.vconsumer{index})"], start, stop)
     if used:
@@ -166,7 +191,7 @@ def one(job):
 
 
 SHOWN = ("freq_mhz", "phase_error_deg", "duty_pct", "idd_ua", "lock_us", "clk_high_v", "clk_low_v",
-         "iref_headroom_v", "vbp_min_kt")
+         "iref_headroom_v", "vbp_min_kt", "vbp_5pct_us", "vbp_1pct_us", "start_us")
 
 
 def main(argv):
@@ -177,17 +202,20 @@ def main(argv):
                    if key != "workers" and value is not None) or "bench"
     jobs = [(name, sizes, corner, celsius, kick, chosen, tag)
             for name, sizes in candidates(argv[1]).items() for corner, celsius, kick in points(argv[2])]
-    print(f"# {Path(argv[1]).name} {argv[2]} {' '.join(argv[3:])}", flush=True)
+    print(f"# Written by study/margins/oscillator.py: {Path(argv[1]).name} {argv[2]} {' '.join(argv[3:])}",
+          flush=True)
     with ThreadPoolExecutor(chosen["workers"]) as pool:
         for name, corner, celsius, kick, figures in pool.map(one, jobs):
             shown = " ".join(f"{key}={figures[key]:.4g}" for key in SHOWN if key in figures)
             print(f"{name:20s} {corner}{celsius:<4d}kick{kick:+d} {shown} {figures.get('error', '')}",
                   flush=True)
             if chosen["consumers"] and "error" not in figures:
-                for index, (consumer, _) in enumerate(CONSUMERS):
-                    print(f"    {consumer:40s} {figures[f'consumer{index}_na']:8.2f} nA")
+                shares = {index: figures[f"consumer{index}_na"] for index in range(len(CONSUMERS))
+                          if f"consumer{index}_na" in figures}
+                for index, share in shares.items():
+                    print(f"    {CONSUMERS[index][0]:40s} {share:8.2f} nA")
                 print(f"    {'iref':40s} {figures['iref_na']:8.2f} nA")
-                total = sum(figures[f"consumer{index}_na"] for index in range(len(CONSUMERS))) + figures["iref_na"]
+                total = sum(shares.values()) + figures["iref_na"]
                 print(f"    {'sum, against the bench':40s} {total:8.2f} nA  {1e3 * figures['idd_ua']:8.2f} nA")
 
 
