@@ -16,11 +16,11 @@ vsense drain out 0
 * on vbn, as the buffer's and the interpolator's unit cells are, and their drains sit on the bench
 * supply, so the load draws nothing from the block's vdd.
 .subckt tap_load positive negative supply bias
-xbuffer_a_p supply positive buffer_a_tail 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-xbuffer_a_n supply negative buffer_a_tail 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+xbuffer_a_p supply positive buffer_a_tail 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+xbuffer_a_n supply negative buffer_a_tail 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 xbuffer_a_tail buffer_a_tail bias 0 0 sky130_fd_pr__nfet_01v8_lvt w=3.5 l=4
-xbuffer_b_p supply negative buffer_b_tail 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-xbuffer_b_n supply positive buffer_b_tail 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+xbuffer_b_p supply negative buffer_b_tail 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+xbuffer_b_n supply positive buffer_b_tail 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 xbuffer_b_tail buffer_b_tail bias 0 0 sky130_fd_pr__nfet_01v8_lvt w=3.5 l=4
 xslices positive negative supply bias slice_load
 .ends tap_load

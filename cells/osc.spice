@@ -157,45 +157,45 @@ XMI3_2 nb vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=1.8 L=4 AD=0.252 AS=0.252 PD
 XMI3_3 nb vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=1.8 L=4 AD=0.252 AS=0.252 PD=2.08 PS=2.08
 XMI3_4 nb vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=1.8 L=4 AD=0.252 AS=0.252 PD=2.08 PS=2.08
 * BUFFER GAIN STAGES ON STAGE 1, LOAD COPIES
-XBA1P_1 ma1 tap0 ta1 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
-XBA1N_1 oa1 tap3 ta1 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBA1P_1 ma1 tap0 ta1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBA1N_1 oa1 tap3 ta1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBA1D_1 ma1 ma1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBA1O_1 oa1 ma1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBA1T_1 ta1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=3.5 L=4 AD=0.9275 AS=0.9275 PD=7.53 PS=7.53
 XBIA1N_1 sa1 oa1 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBIA1P_1 sa1 oa1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
-XBB1P_1 mb1 tap3 tb1 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
-XBB1N_1 ob1 tap0 tb1 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBB1P_1 mb1 tap3 tb1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBB1N_1 ob1 tap0 tb1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBB1D_1 mb1 mb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBB1O_1 ob1 mb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBB1T_1 tb1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=3.5 L=4 AD=0.9275 AS=0.9275 PD=7.53 PS=7.53
 XBIB1N_1 sb1 ob1 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBIB1P_1 sb1 ob1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 * BUFFER GAIN STAGES ON STAGE 2, LOAD COPIES
-XBA2P_1 ma2 tap1 ta2 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
-XBA2N_1 oa2 tap4 ta2 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBA2P_1 ma2 tap1 ta2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBA2N_1 oa2 tap4 ta2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBA2D_1 ma2 ma2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBA2O_1 oa2 ma2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBA2T_1 ta2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=3.5 L=4 AD=0.9275 AS=0.9275 PD=7.53 PS=7.53
 XBIA2N_1 sa2 oa2 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBIA2P_1 sa2 oa2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
-XBB2P_1 mb2 tap4 tb2 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
-XBB2N_1 ob2 tap1 tb2 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBB2P_1 mb2 tap4 tb2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBB2N_1 ob2 tap1 tb2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBB2D_1 mb2 mb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBB2O_1 ob2 mb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBB2T_1 tb2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=3.5 L=4 AD=0.9275 AS=0.9275 PD=7.53 PS=7.53
 XBIB2N_1 sb2 ob2 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBIB2P_1 sb2 ob2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 * BUFFER GAIN STAGES ON STAGE 3
-XBA3P_1 ma3 tap2 ta3 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
-XBA3N_1 oa3 tap5 ta3 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBA3P_1 ma3 tap2 ta3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBA3N_1 oa3 tap5 ta3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBA3D_1 ma3 ma3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBA3O_1 oa3 ma3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBA3T_1 ta3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=3.5 L=4 AD=0.9275 AS=0.9275 PD=7.53 PS=7.53
 XBIA3N_1 sa3 oa3 vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBIA3P_1 sa3 oa3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
-XBB3P_1 mb3 tap5 tb3 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
-XBB3N_1 ob3 tap2 tb3 vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBB3P_1 mb3 tap5 tb3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
+XBB3N_1 ob3 tap2 tb3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBB3D_1 mb3 mb3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBB3O_1 ob3 mb3 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XBB3T_1 tb3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=3.5 L=4 AD=0.9275 AS=0.9275 PD=7.53 PS=7.53
