@@ -29,12 +29,12 @@ XMP1N_1 tap3 vbp x1n x1n sky130_fd_pr__pfet_01v8_lvt W=3.2 L=4 AD=0.448 AS=0.448
 XMP1N_2 tap3 vbp x1n x1n sky130_fd_pr__pfet_01v8_lvt W=3.2 L=4 AD=0.448 AS=0.448 PD=3.48 PS=3.48
 XMP1N_3 tap3 vbp x1n x1n sky130_fd_pr__pfet_01v8_lvt W=3.2 L=4 AD=0.448 AS=0.448 PD=3.48 PS=3.48
 XMP1N_4 tap3 vbp x1n x1n sky130_fd_pr__pfet_01v8_lvt W=3.2 L=4 AD=0.448 AS=0.448 PD=3.48 PS=3.48
-XMT1_1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
-XMT1_2 tail1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
-XMT1_3 tail1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
-XMT1_4 tail1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
-XMT1_5 tail1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
-XMT1_6 tail1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
+XMT1_1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.65 L=4 AD=0.371 AS=0.371 PD=2.93 PS=2.93
+XMT1_2 tail1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.65 L=4 AD=0.371 AS=0.371 PD=2.93 PS=2.93
+XMT1_3 tail1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.65 L=4 AD=0.371 AS=0.371 PD=2.93 PS=2.93
+XMT1_4 tail1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.65 L=4 AD=0.371 AS=0.371 PD=2.93 PS=2.93
+XMT1_5 tail1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.65 L=4 AD=0.371 AS=0.371 PD=2.93 PS=2.93
+XMT1_6 tail1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.65 L=4 AD=0.371 AS=0.371 PD=2.93 PS=2.93
 * STAGE 2
 XMD2P_1 tap4 tap0 tail2 iref sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.0588 AS=0.0588 PD=0.7 PS=0.7
 XMD2P_2 tap4 tap0 tail2 iref sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.0588 AS=0.0588 PD=0.7 PS=0.7
@@ -64,12 +64,12 @@ XMP2N_1 tap4 vbp x2n x2n sky130_fd_pr__pfet_01v8_lvt W=3.2 L=4 AD=0.448 AS=0.448
 XMP2N_2 tap4 vbp x2n x2n sky130_fd_pr__pfet_01v8_lvt W=3.2 L=4 AD=0.448 AS=0.448 PD=3.48 PS=3.48
 XMP2N_3 tap4 vbp x2n x2n sky130_fd_pr__pfet_01v8_lvt W=3.2 L=4 AD=0.448 AS=0.448 PD=3.48 PS=3.48
 XMP2N_4 tap4 vbp x2n x2n sky130_fd_pr__pfet_01v8_lvt W=3.2 L=4 AD=0.448 AS=0.448 PD=3.48 PS=3.48
-XMT2_1 tail2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
-XMT2_2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
-XMT2_3 tail2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
-XMT2_4 tail2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
-XMT2_5 tail2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
-XMT2_6 tail2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
+XMT2_1 tail2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.65 L=4 AD=0.371 AS=0.371 PD=2.93 PS=2.93
+XMT2_2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.65 L=4 AD=0.371 AS=0.371 PD=2.93 PS=2.93
+XMT2_3 tail2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.65 L=4 AD=0.371 AS=0.371 PD=2.93 PS=2.93
+XMT2_4 tail2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.65 L=4 AD=0.371 AS=0.371 PD=2.93 PS=2.93
+XMT2_5 tail2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.65 L=4 AD=0.371 AS=0.371 PD=2.93 PS=2.93
+XMT2_6 tail2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.65 L=4 AD=0.371 AS=0.371 PD=2.93 PS=2.93
 * STAGE 3
 XMD3P_1 tap5 tap1 tail3 iref sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.0588 AS=0.0588 PD=0.7 PS=0.7
 XMD3P_2 tap5 tap1 tail3 iref sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 AD=0.0588 AS=0.0588 PD=0.7 PS=0.7
@@ -99,12 +99,12 @@ XMP3N_1 tap5 vbp x3n x3n sky130_fd_pr__pfet_01v8_lvt W=3.2 L=4 AD=0.448 AS=0.448
 XMP3N_2 tap5 vbp x3n x3n sky130_fd_pr__pfet_01v8_lvt W=3.2 L=4 AD=0.448 AS=0.448 PD=3.48 PS=3.48
 XMP3N_3 tap5 vbp x3n x3n sky130_fd_pr__pfet_01v8_lvt W=3.2 L=4 AD=0.448 AS=0.448 PD=3.48 PS=3.48
 XMP3N_4 tap5 vbp x3n x3n sky130_fd_pr__pfet_01v8_lvt W=3.2 L=4 AD=0.448 AS=0.448 PD=3.48 PS=3.48
-XMT3_1 tail3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
-XMT3_2 tail3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
-XMT3_3 tail3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
-XMT3_4 tail3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
-XMT3_5 tail3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
-XMT3_6 tail3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.6 L=4 AD=0.364 AS=0.364 PD=2.88 PS=2.88
+XMT3_1 tail3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.65 L=4 AD=0.371 AS=0.371 PD=2.93 PS=2.93
+XMT3_2 tail3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.65 L=4 AD=0.371 AS=0.371 PD=2.93 PS=2.93
+XMT3_3 tail3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.65 L=4 AD=0.371 AS=0.371 PD=2.93 PS=2.93
+XMT3_4 tail3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.65 L=4 AD=0.371 AS=0.371 PD=2.93 PS=2.93
+XMT3_5 tail3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.65 L=4 AD=0.371 AS=0.371 PD=2.93 PS=2.93
+XMT3_6 tail3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2.65 L=4 AD=0.371 AS=0.371 PD=2.93 PS=2.93
 * REPLICA
 XMNR_1 vdd vdd xr xr sky130_fd_pr__nfet_01v8_lvt W=13 L=1 AD=1.82 AS=1.82 PD=13.28 PS=13.28
 XMNR_2 vdd vdd xr xr sky130_fd_pr__nfet_01v8_lvt W=13 L=1 AD=1.82 AS=1.82 PD=13.28 PS=13.28
@@ -117,15 +117,15 @@ XMRG_1 rg rg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=10 AD=0.265 AS=0.265 PD=2
 XMRH_1 vbp rg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=10 AD=0.265 AS=0.265 PD=2.53 PS=2.53
 * START-UP AID
 XMRJ_1 st rg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=10 AD=0.265 AS=0.265 PD=2.53 PS=2.53
-XMSJ_1_1 st vbn msj_1_1 vss sky130_fd_pr__nfet_01v8_lvt W=3.59 L=4 AD=0.5026 AS=0.5026 PD=3.87 PS=3.87
-XMSJ_1_2 msj_1_1 vbn msj_1_2 vss sky130_fd_pr__nfet_01v8_lvt W=3.59 L=4 AD=0.5026 AS=0.5026 PD=3.87 PS=3.87
-XMSJ_1_3 msj_1_2 vbn msj_1_3 vss sky130_fd_pr__nfet_01v8_lvt W=3.59 L=4 AD=0.5026 AS=0.5026 PD=3.87 PS=3.87
-XMSJ_1_4 msj_1_3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=3.59 L=4 AD=0.5026 AS=0.5026 PD=3.87 PS=3.87
+XMSJ_1_1 st vbn msj_1_1 vss sky130_fd_pr__nfet_01v8_lvt W=3.66 L=4 AD=0.5124 AS=0.5124 PD=3.94 PS=3.94
+XMSJ_1_2 msj_1_1 vbn msj_1_2 vss sky130_fd_pr__nfet_01v8_lvt W=3.66 L=4 AD=0.5124 AS=0.5124 PD=3.94 PS=3.94
+XMSJ_1_3 msj_1_2 vbn msj_1_3 vss sky130_fd_pr__nfet_01v8_lvt W=3.66 L=4 AD=0.5124 AS=0.5124 PD=3.94 PS=3.94
+XMSJ_1_4 msj_1_3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=3.66 L=4 AD=0.5124 AS=0.5124 PD=3.94 PS=3.94
 XMUN_1 su st vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XMUP_1 su st vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
 XMRS_1 vbp su vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 AD=0.1113 AS=0.1113 PD=1.37 PS=1.37
-XMSR_1_1 vbp vbn msr_1_1 vss sky130_fd_pr__nfet_01v8_lvt W=3.59 L=4 AD=0.5026 AS=0.5026 PD=3.87 PS=3.87
-XMSR_1_2 msr_1_1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=3.59 L=4 AD=0.5026 AS=0.5026 PD=3.87 PS=3.87
+XMSR_1_1 vbp vbn msr_1_1 vss sky130_fd_pr__nfet_01v8_lvt W=3.66 L=4 AD=0.5124 AS=0.5124 PD=3.94 PS=3.94
+XMSR_1_2 msr_1_1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=3.66 L=4 AD=0.5124 AS=0.5124 PD=3.94 PS=3.94
 * MIRROR AND BRANCH
 XMM1_1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 AD=0.28 AS=0.28 PD=2.28 PS=2.28
 XMM1_2 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 AD=0.28 AS=0.28 PD=2.28 PS=2.28

@@ -9,10 +9,9 @@ SHELL := /bin/bash
 # The first proposal's runs: make clean_bench wired seeds offsets offsets_b duty CANDIDATE=first_proposal GATE_N=166.3
 CANDIDATE ?= proposed
 
-.PHONY: all screen attempts gate clean_bench wired wired_chosen supply supply_chosen levels seeds seeds_chosen \
-	thresholds sigma offsets offsets_b duty
+.PHONY: all screen attempts gate clean_bench wired supply levels seeds thresholds sigma offsets offsets_b duty
 
-all: clean_bench wired wired_chosen supply supply_chosen levels seeds seeds_chosen thresholds sigma offsets offsets_b duty
+all: clean_bench wired supply levels seeds thresholds sigma offsets offsets_b duty
 
 # SCREENS
 # Stage 3 against lighter copies, the pair's flavour and tail, then the mirror and inverter flavours.
@@ -42,38 +41,30 @@ clean_bench: | $(BUILD)
 wired: | $(BUILD)
 	python3 oscillator_runs.py candidates/$(CANDIDATE).toml $(ALL) output_ff=2 workers=$(WORKERS) | tee $(BUILD)/$(CANDIDATE)_wired.txt
 
-wired_chosen: | $(BUILD)
-	python3 oscillator_runs.py candidates/chosen.toml $(ALL) output_ff=2 workers=$(WORKERS) | tee $(BUILD)/chosen_wired.txt
-
 # SUPPLY
 supply: | $(BUILD)
 	python3 oscillator_runs.py candidates/$(CANDIDATE).toml $(ROOM) consumers=1 workers=$(WORKERS) | tee $(BUILD)/$(CANDIDATE)_supply.txt
 
-supply_chosen: | $(BUILD)
-	python3 oscillator_runs.py candidates/chosen.toml $(ROOM) consumers=1 workers=$(WORKERS) | tee $(BUILD)/chosen_supply.txt
-
 # MARGIN
-# The committed buffer's gain stage levels at the two margin points, the inverter thresholds
-# and the kit's mismatch seed by seed.
+# The gain stage levels at the two margin points, the inverter thresholds and the kit's
+# mismatch seed by seed.
 levels: | $(BUILD)
-	python3 oscillator_runs.py candidates/chosen.toml fs:120:1,ss:0:1 workers=$(WORKERS) | tee $(BUILD)/chosen_levels.txt
+	python3 oscillator_runs.py candidates/$(CANDIDATE).toml fs:120:1,ss:0:1 workers=$(WORKERS) | tee $(BUILD)/$(CANDIDATE)_levels.txt
 
 thresholds: | $(BUILD)
-	python3 thresholds.py candidates/chosen.toml fs:120,ss:0,tt:27 | tee $(BUILD)/thresholds.txt
-	python3 thresholds.py candidates/$(CANDIDATE).toml fs:120,ss:0,tt:27 | tee -a $(BUILD)/thresholds.txt
+	python3 thresholds.py candidates/$(CANDIDATE).toml fs:120,ss:0,tt:27 | tee $(BUILD)/$(CANDIDATE)_thresholds.txt
 
 seeds: | $(BUILD)
 	python3 seeds_runs.py candidates/$(CANDIDATE).toml ss:0,fs:120 10 $(WORKERS) | tee $(BUILD)/seeds_$(CANDIDATE).txt
-
-seeds_chosen: | $(BUILD)
-	python3 seeds_runs.py candidates/chosen.toml ss:0,fs:120 10 $(WORKERS) | tee $(BUILD)/seeds_chosen.txt
 
 # THREE-SIGMA OFFSETS
 # One device of each type on path a of stage 3's buffer at plus and minus three sigma of
 # sigma.py (pair, mirror diode and output, tail, first inverter, C-element, output inverter),
 # then path b's inverters and C-element input.
 GATE_N ?= 65.2
-OFFSETS := BA3N:35.7,BA3N:-35.7,BA3D:50.4,BA3D:-50.4,BA3O:50.4,BA3O:-50.4,BA3T:3.9,BA3T:-3.9,BIA3N:65.2,BIA3N:-65.2,BIA3P:70,BIA3P:-70,BC1:$(GATE_N),BC1:-$(GATE_N),BC6:70,BC6:-70,BON:100.1,BON:-100.1,BOP:28.6,BOP:-28.6
+PAIR ?= 35.7
+TAIL ?= 3.9
+OFFSETS := BA3N:$(PAIR),BA3N:-$(PAIR),BA3D:50.4,BA3D:-50.4,BA3O:50.4,BA3O:-50.4,BA3T:$(TAIL),BA3T:-$(TAIL),BIA3N:65.2,BIA3N:-65.2,BIA3P:70,BIA3P:-70,BC1:$(GATE_N),BC1:-$(GATE_N),BC6:70,BC6:-70,BON:100.1,BON:-100.1,BOP:28.6,BOP:-28.6
 OFFSETS_B := BIB3P:70,BIB3P:-70,BJB3N:65.2,BJB3N:-65.2,BJB3P:70,BJB3P:-70,BC2:$(GATE_N),BC2:-$(GATE_N)
 
 sigma: | $(BUILD)
