@@ -232,9 +232,11 @@ The rules that follow from both are in ``doc/osc.rst``.
        share that grows with temperature holds it. On the first tempco bench
        this gave 72.7, 225.6 and 298.8 ppm/°C at tt, ss and ff (commit
        27be995). With the bench's loads and the junction areas of findings 18
-       and 20 it gives 870.1, 438.3 and 687.2, so
-       ``goolip:case:compensation_direction`` stays open with
-       ``tempco_box/schematic``
+       and 20 it gave 870.1, 438.3 and 687.2. The tail-limited stage of
+       commit 75021d4 needs a share that falls with temperature, and with
+       2.65 µm tails (commit 06f54fb) the bench gives 527.2, 498.3 and
+       442.4 ppm/°C, so ``goolip:case:compensation_direction`` is closed;
+       row ``tempco_box`` on the schematic
    * - 16
      - clk has no defined load
      - The 60 nA budget covers about 9 fF on clk, but a 50 fF user net needs
@@ -405,11 +407,14 @@ figures were read and not rerun.
        ring runs; with the kit's mismatch, 4 of 8 seeds stop it. The mc bench
        stops clk in 2 of 40 samples at tt and 27 °C.
      - serious
-     - None yet. Stage 3's gain stages at three tail units with light copies
-       on stages 1 and 2 ran at all 15 points in the study, but moved the
-       tap error at tt and ff at 120 °C to 3.07° and 3.08° and the duty to
-       32.9 to 52.2% (``doc/studies/buffer.rst``). The tap levels move with
-       the stage change of finding 17, and the buffer is sized again with it.
+     - Open. With the stage of commit 75021d4 the low level at fs and 120 °C
+       sits about 0.5 V under the threshold, and the weak side moved to the
+       gain stage's high level at ss and 0 °C, where the nfet_01v8 pair has
+       little headroom. The low-threshold inverter nfet of commit 95b8947
+       lowers the threshold there, and clk still runs in only 1 of 10
+       mismatch seeds at ss and 0 °C (commit 06f54fb). A low-threshold pair
+       on a 4.5/4 tail ran clk in 8 of 10 there but raised the tempco and
+       the supply, and was not adopted (``doc/studies/buffer_margins.rst``).
      - ``goolip:case:buffer_margin``, ``osc:spec:freq_spread``
    * - 27
      - The gain stage outputs are slew-limited, so a little wiring stops clk
@@ -418,11 +423,11 @@ figures were read and not rerun.
        stage 3 stops clk at tt and 27 °C; the project's study stops it at 13
        of 15 points. The extracted netlist will add wiring there.
      - serious
-     - As for finding 26. The light copies leave the current for three tail
-       units on stage 3, which ran with 2 fF at tt 27 °C, ff 27 °C, fs
-       120 °C and ss 0 °C (probe run, not committed).
-     - ``goolip:case:buffer_drive``; study candidate ``celement_wired_2f``;
-       the extracted tran bench (part 3)
+     - Open. With the buffer of commit 06f54fb, 2 fF on oa3 and ob3 stops
+       clk at ss and fs at 0 °C and not at the other 13 points. The first
+       proposal of the buffer study ran at all 15 points, and light copies
+       cost tap balance (3.2 to 3.7°) (``doc/studies/buffer_margins.rst``).
+     - ``goolip:case:buffer_drive``; the extracted tran bench (part 3)
    * - 28
      - An inverter threshold still sets each clock edge
      - Each edge is a gain stage output falling slowly through an inverter's
@@ -430,9 +435,11 @@ figures were read and not rerun.
        duty to 64.7% (fs 0 °C, mirror output −50 mV) and 63.2% (fs 120 °C,
        pair +22 mV).
      - serious
-     - None yet. A decision that compares the two gain stage outputs with
-       each other, or a latching load, was suggested and not tried. The note
-       no longer says that no trip point sets an edge.
+     - The C-element's and the inverters' nfets are nfet_01v8_lvt from
+       commit 95b8947, whose threshold sigma is about a third of
+       nfet_01v8's at 0.42/0.15. The 3-sigma runs of each device type are in
+       ``doc/studies/buffer_margins.rst``. A decision that compares the two
+       gain stage outputs with each other was suggested and not tried.
      - ``goolip:case:buffer_duty``, ``osc:spec:duty_cycle``
    * - 29
      - Where the halves do not lock, clk does not follow stage 3's crossings
@@ -450,8 +457,10 @@ figures were read and not rerun.
      - 1 fF on each buffer node adds 37.3 nA at ff and 27 °C in the rebuild,
        about 48 nA at 7.14 MHz, against the 10 nA left under 1.2 µA.
      - minor
-     - None yet. The light copies save about 100 nA at ff and 27 °C
-       (1.148 µA in the study).
+     - The schematic draws at most 1.126 µA at 27 °C (ff, commit 06f54fb),
+       74 nA under the row. The tap wiring lowers the frequency, and with it
+       the part of the supply that follows it, about 55 nA per MHz
+       (``doc/studies/margins.rst``).
      - ``osc:spec:supply_current`` with the extracted run (part 3)
    * - 31
      - The note named the wrong taps as the two halves
@@ -518,10 +527,13 @@ finding 34 on its own bench; the reviewer's other figures were read and not reru
      - The oscillator runs at 5.45 MHz at tt and 27 °C, 9% above the 5 MHz
        row; 3 fF added to each tap gives 4.0 MHz on the ring core.
      - serious
-     - None yet. Wider tails (2.9 µm) run at 7.03 MHz but draw 1.234 µA at
-       ff and 27 °C, because the buffer's supply follows the frequency
-       (the same run, candidate larger_loop_wide_tails). The issue that
-       takes the wiring margin (plan's review, finding 18) holds this.
+     - Open. The tails went to 2.65 µm (commit 06f54fb), which gives
+       6.080 MHz without wiring and 4.177 MHz with 4 fF a tap on the study's
+       bench. The supply on the
+       schematic follows the frequency at about 55 nA per MHz, and each
+       attempt that comes near 5.5 MHz with 4 fF draws more than the row's
+       1.2 µA at ff and 27 °C without the wiring (``doc/studies/margins.rst``,
+       Wiring margin against the supply row).
      - ``goolip:case:wiring_margin``
    * - 34
      - Supply margin at ff and 27 °C
@@ -569,7 +581,10 @@ finding 34 on its own bench; the reviewer's other figures were read and not reru
        ramp; vbp comes within 1% of its level 15 to 19 µs after the ramp at
        tt 27 °C, ss 0 °C, sf 0 °C, ff 120 °C and fs at 0 and 120 °C, and the
        kick moved to 25 µs. The settle rule also waits for the tap phase.
-     - Tran bench at the 15 points; ``make -C study/stage_lock startup``
+       The tran bench prints lock_us, the time from the end of the ramp to
+       the first settled window, and the project row lock_time holds it at
+       30 µs or less (at most 23.1 µs, fs 0 °C, commit 06f54fb).
+     - Row ``lock_time``; ``make -C study/margins`` (startup.txt)
 
 The reviewer also ran cases that held: the replica loop has 23 to 40 dB of DC gain,
 a unity-gain frequency of 37 to 53 kHz and 83 to 90° of phase margin at tt 27 °C,
@@ -603,10 +618,13 @@ change, findings 15 to 19 there) is covered as follows:
    * - 17
      - The supply table left out the tap-balance copies
      - The tran bench measures the whole oscillator with its copies: at most
-       1.055 µA at 27 °C (ff), 12% under the row (row ``supply_current``)
+       1.126 µA at 27 °C (ff, commit 06f54fb), 6% under the row (row
+       ``supply_current``); the supply by consumer at tt and ff is in
+       ``doc/osc.rst``
    * - 18
      - The bare core already spends the load budget
-     - Finding 33; ``goolip:case:wiring_margin``, the issue on wiring margin
+     - Finding 33; ``goolip:case:wiring_margin`` (4.177 MHz with 4 fF a tap
+       against the 5.5 MHz asked for)
    * - 19
      - A stopped ring must not pass the phase row
      - ``tests/test_measure.py`` (a stopped ring gives phase 60° and duty 0 or
@@ -704,8 +722,11 @@ Attempts at a narrower ratio and Seeds).
        with the loop or an ideal one.
      - serious
      - On the project's tempco bench, with its reference mirror and tap
-       loads, the design gives 542, 664 and 515 ppm/°C; the ss row stays open.
-     - ``osc:spec:tempco_box/schematic``
+       loads, the design of commit 75021d4 gave 542, 664 and 515 ppm/°C, and
+       with 2.65 µm tails (commit 06f54fb) it gives 527, 498 and 442, inside
+       the row at every corner. The reviewer's bench, with an ideal
+       reference and no tap loads, was not rerun.
+     - Row ``tempco_box`` on the schematic
 
 The reviewer also ran cases that held: with the ring running the loop has 57 to 62°
 of phase margin at 27 to 36 kHz at eight corner and temperature points, and vbp

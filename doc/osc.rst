@@ -16,10 +16,12 @@ Two schematics are written by ``netlist/osc.py`` from ``design/osc_sizes.toml``:
 ring core (``cells/ring.spice``), which the tempco bench measures, and the oscillator
 (``cells/osc.spice``), which is the ring core with the buffer and which the tran, gain
 and mc benches measure. Neither is laid out yet (part 3). On the schematic the
-oscillator meets the frequency, supply, tap phase, duty, clk level, headroom, gain and
-FFT rows, and misses the tempco row at ss and the spread row. The stage was chosen in
+oscillator meets the frequency, supply, tempco, tap phase, duty, clk level, headroom,
+lock time, gain and FFT rows, and misses the spread row. The stage was chosen in
 ``doc/studies/stage_lock.rst``, and the structure before it in
-``doc/studies/compensation_structure.rst``.
+``doc/studies/compensation_structure.rst``. Its tails, the supply by consumer, the
+wiring margin and the start-up are covered in ``doc/studies/margins.rst``, and the
+buffer's sizing in ``doc/studies/buffer_margins.rst``.
 
 Ports
 -----
@@ -81,7 +83,7 @@ Ring core
      - source and n-well at x, gate at vbp, drain at the output
    * - MT
      - nfet_01v8_lvt
-     - 2.5/4
+     - 2.65/4
      - 6 per stage
      - stage tail, gate at vbn
    * - MNR
@@ -106,12 +108,12 @@ Ring core
      - MRG diode at rg, MRH copies it into vbp
    * - MSR
      - nfet_01v8_lvt
-     - 3.45/4
+     - 3.66/4
      - 1 string of 2 in series
      - replica sink from vbp, gate at vbn
    * - MRJ, MSJ
      - pfet_01v8_lvt, nfet_01v8_lvt
-     - 1/10, 3.45/4
+     - 1/10, 3.66/4
      - 1, 1 string of 4 in series
      - start-up sense node st: MRJ copies MRH, MSJ sinks half of MSR
    * - MUN, MUP
@@ -192,11 +194,11 @@ same drain swing.
      - 3.5/4
      - 1 per gain stage
    * - inverter_n, inverter_p
-     - nfet_01v8, pfet_01v8
+     - nfet_01v8_lvt, pfet_01v8
      - 0.42/0.15
      - 1 each
    * - gate_n, gate_p (C-element and its inverter)
-     - nfet_01v8, pfet_01v8
+     - nfet_01v8_lvt, pfet_01v8
      - 0.42/0.15
      - 6 each
    * - driver_n, driver_p
@@ -209,16 +211,22 @@ slowly in weak inversion. A NAND latch set and reset by the two paths therefore
 depends on which path lets go first, and where the halves lock it gave 24 to 50% duty
 against stage 3's 50% (``doc/studies/buffer.rst``). The mirror devices are small
 (0.42/1) so that the mirror node recovers within an edge, and long so that they leak
-little at ff and fs. The regular-threshold pair keeps the gain stage's low level
-lower where the taps sit high. The 3.5/4 tail (about 24 nA at tt and 27 °C) keeps the
-supply row at ff and 27 °C. The buffer's review (design review, findings 26 to 30)
-showed three weaknesses that stay open: the margin between the gain stage's low level
-and the first inverter's threshold is thin at fs and 120 °C and under mismatch (see
-Monte Carlo), 2 fF of wiring on a gain stage output stops clk, because about 20 nA
-charges it, and one device's mismatch moves the duty out of the row where the halves
-lock. A stronger stage 3 buffer with lighter copies runs with that wiring but costs
-tap balance (``doc/studies/buffer.rst``). The buffer was not resized with the stage
-of commit 75021d4, and these margins have not been rerun on it.
+little at ff and fs. The 3.5/4 tail (about 26 nA at tt and 27 °C) keeps the supply
+row at ff and 27 °C.
+
+The buffer was sized again for the stage of commit 75021d4 in
+``doc/studies/buffer_margins.rst``. The inverters after the gain stages and the
+C-element now use nfet_01v8_lvt, which lowers the first inverter's threshold towards
+the gain stage's weak high level at ss and 0 °C and cuts the nfet's threshold sigma
+from about 49 to 22 mV. A low-threshold pair on a 4.5/4 tail, the study's first
+proposal, also runs with 2 fF on the gain stage outputs at every corner, but its
+gate load on the taps raised the tempco bench to 719, 790 and 589 ppm/°C at tt, ss
+and ff, and its tail costs about 70 nA, so the pair stays nfet_01v8 on a 3.5/4 tail.
+Three weaknesses stay open (design review, findings 26 to 28): clk stops at ss and
+0 °C in most of the kit's mismatch seeds, where the regular-threshold pair has little
+headroom, 2 fF of wiring on each gain stage output stops clk at ss and fs at 0 °C,
+and one device's 3-sigma offset moves the duty (see the buffer study for the
+figures).
 
 Lock of the two halves
 ----------------------
@@ -228,16 +236,17 @@ of three inverters, and only the shared tails tie the two halves together. Befor
 commit 75021d4 the tails ran in triode and could sink about twice one load's limit,
 so each stage passed its common mode and the halves settled 30 to 68° away from
 antiphase (design review, finding 17). Now every tail stays saturated, also while its
-stage switches, and the load limit is about half the tail. A stage then has a
-common-mode gain of at most 0.59 in magnitude and a differential gain of 10 to 32 at
-the balanced point. On the tran bench the halves lock within 0.75° at all five
-corners at 0, 27, 60, 90 and 120 °C, and within 0.64° with the other kick at 0, 27
-and 120 °C (run: ``make -C study/stage_lock corners`` at commit 94068c6). The study
+stage switches, and the load limit is about half the tail. A stage then had a
+common-mode gain of at most 0.59 in magnitude at the stage study's points (2.5 µm
+tails), and the gain bench gives a differential gain of 7.7 to 34.6 at the balanced
+point (commit 06f54fb). On the tran bench the halves lock within 0.69° at all five
+corners at 0, 27, 60, 90 and 120 °C, and within 0.53° with the other kick at 0, 27
+and 120 °C (run: ``make -C study/stage_lock corners`` at commit 06f54fb). The study
 behind the stage is ``doc/studies/stage_lock.rst``.
 
 Under the kit's mismatch the lock holds but the spacing does not. MP and MT of each
 stage move the tap spacing by 5.5 and 6.5° per sigma, and ten seeds at tt and 27 °C
-give worst tap errors of 7 to 28°. The ratio r of load limit to tail locks from
+gave worst tap errors of 7 to 28° with 2.5 µm tails. The ratio r of load limit to tail locks from
 −10.5% to +16.0% of its nominal value at every corner (the lower edge set at ff and
 120 °C, the upper at fs and 120 °C), against a 3-sigma spread of ±32.8%, most of it
 from the replica loop's mirrors (``doc/studies/stage_lock.rst``, Lock window).
@@ -248,17 +257,18 @@ Stage and bias
 * The tail sets the current that charges the taps. The side that turns on pulls its
   output down with the whole tail less the load's limit, and the side that turns off
   charges through a load that can give only about half the tail. The tail node must
-  stay at least 4kT/q above vss while the stage switches. It keeps 4.7 to 5.0 kT/q at
-  the study's 11 points, but falls under 4kT/q once r is 3 to 6% low, and to 3.1 kT/q
+  stay at least 4kT/q above vss while the stage switches. With 2.5 µm tails it kept
+  4.7 to 5.0 kT/q at the stage study's 11 points, and wider tails raise it (152 mV
+  against 127 mV at tt and 27 °C for 2.8 µm), but falls under 4kT/q once r is 3 to 6% low, and to 3.1 kT/q
   with a 3-sigma offset of MPR at ss and 0 °C, where the ring still locks.
 * The pair sits in isolated p-wells (deep n-well on vdd) tied to the iref pin, which
   is MI1's drop above vbn. The wells are forward biased by up to about 0.5 V at ss and
   0 °C, which lowers the pair's threshold where the stack is tightest, and by nothing
-  at 120 °C. The current into the wells reaches 0.42 nA at the operating point (fs,
-  0 °C) and 1.59 nA as a mean while the ring runs (fs, 90 °C), over the 0.25 nA bound
-  (``goolip:case:well_forward``). The vertical npn of each well (n+ emitter, deep
-  n-well collector on vdd) is estimated from the kit's npn at under 0.03% of a tail at
-  every point. With the wells on vbn instead the tails fall to 2.5 kT/q at ss and fs
+  at 120 °C. The current into the wells reaches 0.40 nA at the operating point (fs,
+  0 °C) and 1.23 nA as a mean while the ring runs (fs, 90 °C), over the 0.25 nA bound
+  (``goolip:case:well_forward``; ``make -C study/stage_lock corners`` at commit
+  06f54fb). The vertical npn of each well (n+ emitter, deep n-well collector on vdd)
+  is estimated from the kit's npn at under 0.02% of a tail at every point. With the wells on vbn instead the tails fall to 2.5 kT/q at ss and fs
   at 0 °C.
 * MP's limit comes from the replica. MNR and MPR mirror one load, and MSR sinks a copy
   of the tail. MPR's drain sits on the diode MRA, and MRB, MRG and MRH return its
@@ -266,10 +276,11 @@ Stage and bias
   drain thus no longer sits at its gate, and MPR stays saturated at the hot corners,
   where xr and vbp come within about 0.2 V of each other.
 * After the supply ramp the x nodes lift vbp to about 0.86 V through MP's gates, and
-  MSR alone needed up to 43 µs (ss, 0 °C) to bring it within 1% of its level. While MRH's copy of MPR's current is
-  under half of MSR's, MSJ holds st low, su is high and MRS pulls vbp down. The aid is
-  off once MPR carries half the sink, and vbp is within 1% of its level 15 to 19 µs
-  after the ramp at the slowest corners (``make -C study/stage_lock startup``).
+  MSR alone needed up to 43 µs (ss, 0 °C) to bring it within 1% of its level. While
+  MRH's copy of MPR's current is under half of MSR's, MSJ holds st low, su is high and
+  MRS pulls vbp down. The aid is off once MPR carries half the sink, and vbp is within
+  1% of its level 13 to 17 µs after the ramp at tt 27 °C, ss, fs and sf at 0 °C and ff
+  at 120 °C (``make -C study/margins`` at commit 06f54fb, startup.txt).
 
 Temperature law
 ---------------
@@ -411,12 +422,20 @@ Headroom and start-up
 
 The iref pin sits at vbn plus MI1's drop and keeps at least 0.235 V to vdd on the
 tran bench, at fs and 0 °C, against the 0.15 V of the iref_headroom row (run:
-``signoff sim signoff/osc.toml tran --schematic`` at commit 75021d4). vbp sits at
-135 mV at ss and 0 °C (``make -C study/stage_lock`` at commit efcc0c5), above the
-4kT/q (94 mV) that keeps MSR saturated.
+``signoff run signoff/osc.toml`` at commit 06f54fb). vbp keeps at least 5.4 kT/q at ss
+and 0 °C over the tran bench's window (``make -C study/margins`` at commit 06f54fb),
+above the 4kT/q that keeps MSR saturated.
+
 The tempco bench starts from the operating point at full supply. The tran bench ramps
-vdd in 1 µs and kicks the ring at 25 µs, after the start-up aid has brought vbp in.
-The specification sets no start-up time.
+vdd in 1 µs. The start-up aid pulls vbp down until MPR carries half the sink, and the
+replica loop then raises vbp to within 1% of its level 13 to 17 µs after the ramp. The
+ring starts once the load limit has fallen under the tail, and about 5 µs later the
+amplitude has settled and the halves have locked. The specification sets no
+start-up time. The project row lock_time holds lock_us, the time from the end of the
+ramp to the first settled window, at 30 µs or less at every corner at 0, 27 and
+120 °C. It is met with 14.9 to 23.1 µs, the longest at fs and 0 °C, where vbp
+settles last (``doc/studies/margins.rst``, Start-up and lock time). The kick comes at
+25 µs, after the slowest lock.
 
 Tempco bench
 ------------
@@ -440,7 +459,7 @@ tap0; with kick = −1 it draws 20 nA out of tap1 instead. A ring whose last per
 less than 20 mV prints freq_mhz = 0, and then tc_ppm is computed with that zero, or
 set to 10⁶ when the ring stops at 27 °C.
 
-.. list-table:: Tempco bench on the schematic (run: ``signoff sim signoff/osc.toml tempco --schematic`` at commit 75021d4), f in MHz
+.. list-table:: Tempco bench on the schematic (run: ``signoff run signoff/osc.toml`` at commit 06f54fb), f in MHz
    :header-rows: 1
 
    * - corner
@@ -454,50 +473,53 @@ set to 10⁶ when the ring stops at 27 °C.
      - 120 °C
      - tc_ppm
    * - tt
-     - 5.182
-     - 5.308
-     - 5.374
-     - 5.471
-     - 5.532
-     - 5.502
-     - 5.421
-     - 5.308
-     - 542.0
+     - 5.693
+     - 5.870
+     - 5.933
+     - 6.023
+     - 6.069
+     - 6.025
+     - 5.922
+     - 5.790
+     - 527.2
    * - ss
-     - 4.995
-     - 5.122
-     - 5.185
-     - 5.295
-     - 5.399
-     - 5.408
-     - 5.349
-     - 5.251
-     - 664.3
+     - 5.620
+     - 5.719
+     - 5.776
+     - 5.877
+     - 5.966
+     - 5.956
+     - 5.877
+     - 5.759
+     - 498.3
    * - ff
-     - 5.327
-     - 5.540
-     - 5.597
-     - 5.663
-     - 5.672
-     - 5.611
-     - 5.519
-     - 5.409
-     - 514.6
+     - 5.851
+     - 6.063
+     - 6.116
+     - 6.176
+     - 6.174
+     - 6.099
+     - 5.989
+     - 5.879
+     - 442.4
 
-The row allows 600 ppm/°C: it is met at tt and ff and missed at ss, and the stretch
-row's 250 ppm/°C is missed at all three. The frequency rises about 7% from 0 to
-60 or 80 °C and falls 2 to 5% from there to 120 °C, because the branch's share falls
-steeply when cold and is nearly gone when hot (``doc/studies/stage_lock.rst``). The
-window opens 1.5 to 3 µs after the start, while vbp still settles through the replica
-loop; read at the end of a 24 µs run at a 2 ns step the figures are 670, 701 and
-539 ppm/°C, and the solver's time step alone moves the tt figure by about 100 ppm/°C
-(``doc/studies/stage_lock.rst``, Settling of the tempco bench). The
-tran bench's frequencies, taken after 25 µs on the whole oscillator, differ from the
-tempco bench's by −1.1 to +4.5% at the same points. Before commit 75021d4 the halves
-did not lock and the
-bench gave 830.0, 463.3 and 666.8 ppm/°C (commit 5ee77ae), with steps where the lock
-state changed. These are schematic figures. The extracted run comes with the layout
-in part 3, where the tap wiring adds capacitance and will lower every frequency.
+The row allows 600 ppm/°C and is met at tt, ss and ff. The stretch row's
+250 ppm/°C is missed at all three. The frequency rises about 7% from 0 to 60 or
+80 °C and falls 2 to 5% from there to 120 °C, because the branch's share falls
+steeply when cold and is nearly gone when hot (``doc/studies/stage_lock.rst``). With
+the 2.5 µm tails of commit 75021d4 the bench gave 542.0, 664.3 and 514.6 ppm/°C, and
+wider tails fit the branch's rise better at ss (``doc/studies/margins.rst``, Tails,
+frequency and supply). With 2.6 µm tails the bench gave 553.9, 551.5 and 470.2 ppm/°C
+but the settled reading below reached 601.5 at ss, so the design takes 2.65 µm. The window opens 1.5 to 3 µs after the start, while vbp still
+settles through the replica loop. Read at the end of a 24 µs run at a 2 ns step the
+figures are 558.9, 552.3 and 460.3 ppm/°C (``python3 settling.py candidates/chosen.toml chosen box`` in
+``study/stage_lock`` at commit 06f54fb),
+and the solver's time step alone moves the tt figure by about 100 ppm/°C
+(``doc/studies/stage_lock.rst``, Settling of the tempco bench). Before commit 75021d4
+the halves did not lock and the bench gave 830.0, 463.3 and 666.8 ppm/°C (commit
+5ee77ae), with steps where the lock state changed. These are schematic figures. The
+extracted run comes with the layout in part 3, where the tap wiring adds capacitance
+and will lower every frequency.
 
 On the first bench, the frequency change for a 10 mV rise of one flavour's threshold
 magnitude at tt and 27 °C was −1.5% for nfet_01v8_lvt, +0.3% for nfet_01v8 and −0.6%
@@ -510,14 +532,14 @@ Tran bench
 ``benches/tran.spice`` runs the oscillator at every corner and at 0, 27 and 120 °C,
 one ngspice process a point. vdd ramps from 0 to 0.9 V in 1 µs, iref comes from the
 same pfet_01v8_lvt mirror as in the tempco bench, clk drives 40 fF to vss and each
-tap pair drives two interpolator-slice input pairs. With the start-up aid vbp
-settles within 15 to 19 µs of the ramp, so a 20 nA, 20 ns kick comes at 25 µs and the
-run ends at 32 µs, with a largest time step of 2 ns (``doc/studies/stage_lock.rst``,
-Start-up and bench timing). The bench's kick pushes into tap0; the second kick
-(parameter kick = −1) draws out of tap1 and runs at tt 27 °C, ss 0 °C and ff 120 °C
-(rows ``tap_phase_kick_tt``, ``_ss`` and ``_ff``). The post script (``python3 -m
-goolip.measure tran``) opens a 10-period window on tap0 − tap3 with the tempco
-bench's settle rule and takes every figure from that window:
+tap pair drives two interpolator-slice input pairs. The ring starts by itself and
+locks within 23.1 µs of the ramp at every point, so a 20 nA, 20 ns kick comes at
+25 µs and the run ends at 32 µs, with a largest time step of 2 ns. The bench's kick
+pushes into tap0; the second kick (parameter kick = −1) draws out of tap1 and runs at
+tt 27 °C, ss 0 °C and ff 120 °C (rows ``tap_phase_kick_tt``, ``_ss`` and ``_ff``).
+The post script (``python3 -m goolip.measure tran 2.503e-5 1e-6``) opens a 10-period
+window on tap0 − tap3 after the kick with the tempco bench's settle rule and takes
+every figure but lock_us from that window:
 
 .. list-table::
    :header-rows: 1
@@ -550,7 +572,7 @@ A stopped ring or a stopped clk prints every figure, with values that fail their
 rows (freq_mhz = 0, phase error 60°, duty 0 or 100%, FFT error 100%), so the run is
 judged instead of voided.
 
-.. list-table:: Tran bench on the schematic (run: ``signoff sim signoff/osc.toml tran --schematic`` at commit 75021d4)
+.. list-table:: Tran bench on the schematic (run: ``signoff run signoff/osc.toml`` at commit 06f54fb)
    :header-rows: 1
 
    * - corner
@@ -559,47 +581,150 @@ judged instead of voided.
      - phase error (°)
      - duty (%)
      - supply (µA)
+     - lock_us
    * - tt
      - 0 / 27 / 120
-     - 5.260 / 5.451 / 5.280
-     - 0.14 / 0.06 / 0.13
-     - 49.2 / 50.3 / 50.8
-     - 0.925 / 1.015 / 1.175
+     - 5.906 / 6.060 / 5.809
+     - 0.13 / 0.13 / 0.16
+     - 49.8 / 50.8 / 51.7
+     - 0.997 / 1.077 / 1.264
+     - 18.1 / 17.0 / 18.0
    * - ss
      - 0 / 27 / 120
-     - 5.220 / 5.353 / 5.279
-     - 0.30 / 0.23 / 0.22
-     - 47.5 / 49.1 / 50.9
-     - 0.873 / 0.970 / 1.144
+     - 5.884 / 6.007 / 5.826
+     - 0.33 / 0.12 / 0.19
+     - 47.2 / 49.3 / 50.9
+     - 0.936 / 1.034 / 1.214
+     - 19.0 / 18.8 / 18.2
    * - ff
      - 0 / 27 / 120
-     - 5.379 / 5.619 / 5.349
-     - 0.08 / 0.08 / 0.12
-     - 50.2 / 50.5 / 51.1
-     - 0.971 / 1.055 / 1.302
+     - 5.966 / 6.192 / 5.869
+     - 0.05 / 0.09 / 0.11
+     - 51.2 / 51.2 / 51.6
+     - 1.024 / 1.126 / 1.466
+     - 16.9 / 16.0 / 17.2
    * - sf
      - 0 / 27 / 120
-     - 4.877 / 5.110 / 4.821
-     - 0.06 / 0.06 / 0.27
-     - 48.3 / 49.8 / 50.7
-     - 0.937 / 1.022 / 1.126
+     - 5.391 / 5.645 / 5.183
+     - 0.09 / 0.05 / 0.13
+     - 48.9 / 50.5 / 51.0
+     - 0.993 / 1.083 / 1.205
+     - 14.9 / 15.2 / 16.3
    * - fs
      - 0 / 27 / 120
-     - 5.503 / 5.661 / 5.822
-     - 0.73 / 0.35 / 0.24
-     - 50.5 / 50.7 / 51.7
-     - 0.866 / 0.979 / 1.316
+     - 6.179 / 6.295 / 6.332
+     - 0.63 / 0.41 / 0.14
+     - 54.7 / 50.3 / 52.6
+     - 0.926 / 1.045 / 1.425
+     - 23.1 / 21.2 / 18.5
 
-With the second kick the phase error is 0.15° at tt and 27 °C, 0.24° at ss and 0 °C
-and 0.09° at ff and 120 °C. The frequency row (5.451 MHz at tt and 27 °C) and the
-supply row (at most 1.055 µA, at ff and 27 °C, against 1.2 µA) are met. The supply
-row applies at 27 °C only; at 120 °C leakage lifts the supply to 1.30 and 1.32 µA at
-ff and fs. The tap phase row is met with at most 0.30° at tt, ss and ff, and the duty
-row with 47.5 to 51.7% at all 15 points. clk sits at the rails at every point
-(clk_high at least 0.89999 V, clk_low at most 0.37 mV), the iref pin keeps at least
-0.235 V to vdd (fs, 0 °C) and the FFT peak agrees with the crossing frequency within
-0.04%. The frequency at tt and 27 °C leaves only 9% to the row's 5 MHz before the tap
-wiring is added (design review, finding 33).
+With the second kick the phase error is 0.11° at tt and 27 °C, 0.28° at ss and 0 °C
+and 0.15° at ff and 120 °C. The frequency row (6.060 MHz at tt and 27 °C) and the
+supply row (at most 1.126 µA at 27 °C, at ff, against 1.2 µA) are met. The supply
+row applies at 27 °C only. At 120 °C leakage lifts the supply to 1.47 and 1.43 µA at
+ff and fs. The tap phase row is met with at most 0.33° at tt, ss and ff, and the duty
+row with 47.2 to 54.7% at all 15 points. clk sits at the rails at every point
+(clk_high at least 0.89999 V, clk_low at most 0.36 mV), the iref pin keeps at least
+0.235 V to vdd (fs, 0 °C), the lock time is at most 23.1 µs (fs, 0 °C), the stage
+gain is at least 7.74 (gain bench, fs and 0 °C) and the FFT peak agrees with the
+crossing frequency within 0.18%. With 4 fF of wiring on every tap the frequency at tt
+and 27 °C falls to 4.177 MHz (see Wiring margin).
+
+Supply by consumer
+------------------
+
+``study/margins/oscillator.py`` with ``consumers=1`` gives every device that connects
+to vdd its own supply node, joined to vdd by a 0 V source, and reads each source's
+mean current over the tran bench's window. The shares add up to the bench's idd_ua
+within 0.01 nA. The study's runs read 1.088 and 1.127 µA where signoff's tran bench
+reads 1.077 and 1.126 µA, because signoff selects ngspice's HSPICE compatibility
+mode.
+
+.. list-table:: Supply at 27 °C by consumer in nA (run: ``make -C study/margins`` at commit 06f54fb, ``consumers.txt``)
+   :header-rows: 1
+
+   * - consumer
+     - tt
+     - ff
+   * - ring stages (three tails)
+     - 377.7
+     - 393.5
+   * - replica (MNR, MPR)
+     - 17.1
+     - 17.4
+   * - replica loop (MRG, MRH)
+     - 34.5
+     - 36.0
+   * - start-up aid (MRJ, MUP)
+     - 9.2
+     - 9.7
+   * - buffer gain stages, load copies on stages 1 and 2
+     - 108.2
+     - 115.2
+   * - buffer gain stages on stage 3
+     - 54.1
+     - 57.6
+   * - first inverters, load copies
+     - 13.7
+     - 17.6
+   * - first inverters on stage 3
+     - 25.6
+     - 28.4
+   * - second inverters
+     - 16.8
+     - 19.0
+   * - C-element
+     - 47.3
+     - 45.3
+   * - output inverter
+     - 234.8
+     - 237.7
+   * - iref
+     - 148.8
+     - 149.5
+   * - total
+     - 1087.7
+     - 1126.9
+
+The output inverter charges the 40 fF clk load, 219 nA at 0.9 V and 6.080 MHz by
+hand against the 234.8 nA read at tt, the rest being its own drain capacitance and
+crossover current. Together with the inverters and the C-element, the part of the
+supply that follows the frequency is about 55 nA per MHz (``doc/studies/margins.rst``).
+
+Wiring margin
+-------------
+
+Part 3 adds wiring to every tap. The frequency at tt and 27 °C with a capacitance
+added from each tap to ground (run: ``make -C study/margins`` at commit 06f54fb,
+``wiring.txt``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - added to each tap
+     - 0 fF
+     - 2 fF
+     - 4 fF
+     - 6 fF
+   * - frequency (MHz)
+     - 6.080
+     - 5.004
+     - 4.177
+     - 3.526
+   * - supply (µA)
+     - 1.087
+     - 1.017
+     - 0.962
+     - 0.916
+
+The taps carry about 8.8 fF of their own, mostly gate capacitance, so 4 fF takes
+away a third of the frequency. The design was to hold 5.5 MHz with 4 fF a tap, and
+it holds 4.177 MHz. Wider tails raise the frequency about twice as fast as the
+current, but the supply on the schematic follows the frequency. With 2.9 µm tails the
+oscillator holds 5.079 MHz with 4 fF and draws 1.235 µA at ff and 27 °C without the
+wiring, and with one pair device a side as well it holds 5.586 MHz and draws
+1.286 µA, both over the 1.2 µA row. The case stays open (``goolip:case:wiring_margin``,
+``doc/studies/margins.rst``).
 
 Gain bench
 ----------
@@ -649,17 +774,22 @@ samples found no settled window once the settle rule also waited for the tap pha
 (run: ``signoff sim signoff/osc.toml mc --schematic --samples 40`` at commit 75021d4).
 
 The bench prints each sample's worst tap phase error beside its frequency and duty.
-With the stage of commit 75021d4 the 40 samples give sigma/mean 0.443 over the 39
-that settle, against the row's 0.08 (run: ``signoff sim signoff/osc.toml mc --schematic
---samples 40`` at commit 94068c6, the same figure as at commit 3f819d5). Sample 9
-still drifts at the end of its 10 µs run and gives no figure. The ring stops in
-samples 10 and 31, and clk stops while the ring runs in samples 11, 29 and 35. The 34
-running samples spread from 4.65 to 8.72 MHz (sigma/mean 0.199), with worst tap
-phase errors of 6.3 to 46.9° (sample 25, 5.35 MHz). The replica loop's mirrors set
-the load limit against the tail, and their offsets move the frequency by 4.5 to 12% a
-sigma at tt (design review, finding 32); MP and MT of each stage set the tap spacing
-(``doc/studies/stage_lock.rst``, Mismatch sensitivity). At commit 5ee77ae, with the
-triode tails, the spread was 0.237 with two stopped clocks.
+With the design of commit 06f54fb (the mc run of ``signoff run signoff/osc.toml`` at
+that commit) 38 of the 40 samples give a value, with sigma/mean 0.415 over them
+against the row's 0.08. In samples 3 and 35 ngspice stops at the run's last point
+(time step too small at 10 µs, on a supply branch of the reference) in the HSPICE
+compatibility mode that signoff selects. Sample 3's deck runs to the end without that
+mode, and also with it when the run ends at 10.05 µs.
+The ring stops in samples 10 and 31, and clk stops while the ring runs in samples 28
+and 29. The 34 running samples spread from 5.06 to 9.72 MHz (sigma/mean 0.212), with
+worst tap phase errors of 6.5 to 46.2° (sample 25, 5.68 MHz), and the duty lies
+outside 40 to 60% in five of them (68.1% in sample 6). So clk does not run with the
+halves locked in every sample. The replica loop's mirrors set the load limit against
+the tail, and their offsets move the frequency by 4.5 to 12% a sigma at tt (design
+review, finding 32). MP and MT of each stage set the tap spacing
+(``doc/studies/stage_lock.rst``, Mismatch sensitivity). With the stage and buffer of
+commit 94068c6 the figure was 0.443 over 39 samples, and at commit 5ee77ae, with the
+triode tails, 0.237 with two stopped clocks.
 
 Compensation direction
 ----------------------

@@ -29,6 +29,8 @@ From a fresh clone:
 | `make -C study/buffer` | reruns the buffer study (about 10 minutes on 5 cores) |
 | `make -C study/stage_lock` | reruns the stage study's attempts, the chosen stage and the hand laws (about 40 minutes on 4 cores); targets `fixed`, `search` and `startup` rerun the tail law, the branch search and the start-up runs |
 | `make -C study/gain_check` | compares the gain bench with gm over the output conductance at tt and 27 °C |
+| `make -C study/margins` | reruns the margin study: supply by consumer, tap wiring, tail width, the wiring attempts and the start-up times (about 10 minutes on 8 cores) |
+| `make -C study/buffer_margins` | reruns the buffer study's first proposal; `CANDIDATE=chosen PAIR=48.2 TAIL=4.4` runs the design as it stands (about 30 minutes on 8 cores) |
 
 `.ci/run` installs what the build uses, runs `make test` and prints the pending list.
 
