@@ -76,6 +76,15 @@ figures here. The second run is held to two cores with ``taskset -c 0,1``, so
      - 8
      - 584 s
 
+   * - a7ed06e
+     - 225 Python tests, the device cells, the tempco bench, the tran bench (18 runs of
+       32 µs from the supply ramp, now also giving lock_us for the lock_time row), the
+       gain bench and 40 mc samples on the design with 2.65 µm tails, and both faults
+       caught (comp_resized on the tempco row, load_pmos_2x on the tap phase row); held
+       to cores 0 and 1 with no other simulation running (spec 704 s, faults 216 s)
+     - 2
+     - 954 s
+
 Command: ``git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run``,
 with ``taskset -c 0,1`` in front of ``bash`` for the 2-core row.
 
@@ -99,4 +108,7 @@ halves lock, the load_pmos_2x fault is simulated (the tap phase row's tran runs 
 patched copy). The 2-core figure of efcc0c5 was taken while six other
 cores ran the study, so it is an upper bound; e6fdc4e lengthened the mc runs to
 10 µs at a 2 ns step, which costs about the same as 5 µs at 1 ns, and was timed on
-8 cores only.
+8 cores only. From commit 06f54fb the tempco row holds on the schematic, so signoff
+runs the comp_resized fault's tempco bench as well; the 2-core run of a7ed06e ends in
+16 minutes, well inside the hour. The margin and buffer studies of
+``doc/studies/margins.rst`` and ``doc/studies/buffer_margins.rst`` are not part of CI.

@@ -717,11 +717,11 @@ added from each tap to ground (run: ``make -C study/margins`` at commit 06f54fb,
      - 0.962
      - 0.916
 
-The taps carry about 8.8 fF of their own, mostly gate capacitance, so 4 fF takes
+The taps carry about 8.8 fF of their own, so 4 fF takes
 away a third of the frequency. The design was to hold 5.5 MHz with 4 fF a tap, and
 it holds 4.177 MHz. Wider tails raise the frequency about twice as fast as the
-current, but the supply on the schematic follows the frequency. With 2.9 µm tails the
-oscillator holds 5.079 MHz with 4 fF and draws 1.235 µA at ff and 27 °C without the
+current, but the supply on the schematic follows the frequency. With 2.9 µm tails on
+the design of commit 7e0d9e2 the oscillator holds 5.079 MHz with 4 fF and draws 1.235 µA at ff and 27 °C without the
 wiring, and with one pair device a side as well it holds 5.586 MHz and draws
 1.286 µA, both over the 1.2 µA row. The case stays open (``goolip:case:wiring_margin``,
 ``doc/studies/margins.rst``).

@@ -54,14 +54,16 @@ Wiring on the taps
      - 0.858
 
 The frequency follows f = K/(C + C_w) with an own capacitance C of about 8.4 fF per
-tap, so 4 fF takes away a third. Most of C is gate capacitance: each tap drives two
-pair devices of the next stage, two buffer input devices and two interpolator-slice
-input devices, all 0.42/0.5. MP's drain adds only about 1 fF: a quarter of MP (one
-3.2/4 device a side, MPR scaled alike) gives 7.2 fF, but it also needs a larger gate
-drive, so the taps sit lower and the tails fall into triode (the ring stages then
+tap, so 4 fF takes away a third. Each tap drives two pair devices of the next stage,
+two buffer input devices and two interpolator-slice input devices, all 0.42/0.5, and
+carries MP's drain. One MD a side instead of two, or buffer input devices at
+0.42/0.15, raised the frequency by 10 to 11% with 0 and with 4 fF alike
+(``candidates/tap_parts.toml``), so in the fit they move K more than C. A quarter of
+MP (one 3.2/4 device a side, MPR scaled alike) fits 7.2 fF, but it also needs a larger
+gate drive, so the taps sit lower and the tails fall into triode (the ring stages then
 draw 259 nA instead of 352 nA; ``candidates/load_size.toml``, load_one). The fit's
 8.4 fF lies under the 10.1 to 11.8 fF that the small-signal admittance of tap0 gives
-at the ring frequency (``doc/osc.rst``, Temperature law); we have not traced the
+at the ring frequency (``doc/osc.rst``, Temperature law). We have not traced the
 difference further.
 
 Tails, frequency and supply
