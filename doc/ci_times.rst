@@ -108,7 +108,7 @@ halves lock, the load_pmos_2x fault is simulated (the tap phase row's tran runs 
 patched copy). The 2-core figure of efcc0c5 was taken while six other
 cores ran the study, so it is an upper bound; e6fdc4e lengthened the mc runs to
 10 µs at a 2 ns step, which costs about the same as 5 µs at 1 ns, and was timed on
-8 cores only. From commit 06f54fb the tempco row holds on the schematic, so signoff
+8 cores only. From commit 95b8947 the tempco row holds on the schematic, so signoff
 runs the comp_resized fault's tempco bench as well; the 2-core run of a7ed06e ends in
 16 minutes, well inside the hour. The margin and buffer studies of
 ``doc/studies/margins.rst`` and ``doc/studies/buffer_margins.rst`` are not part of CI.
