@@ -20,7 +20,9 @@ ikick 0 tap0 pwl(0 0 50n 0 55n 20n 75n 20n 80n 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 10u 0 2n
+* Ending at exactly 10 us, ngspice stopped on its last step (time step too small) in two of the 40
+* samples in the HSPICE compatibility mode, so the run ends 50 ns later.
+tran 1n 10.05u 0 2n
 wrdata tran.txt v(clk) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) i(vdd) i(v.xreference.vsense) v(iref)
 .endc
 

@@ -769,19 +769,18 @@ The kit's pfet_01v8_lvt model adds its term twice in delvto, so that flavour's g
 shift acts about twice over. We keep the kit's model as it is, which overstates the
 pfet_01v8_lvt spread. Poly and active CD and the oxide terms are not drawn. The deck
 is the tran bench's circuit started from the operating point with the kick at 55 ns
-and a 10 µs transient with a largest time step of 2 ns. With 5 µs, 12 of the 40
+and a 10.05 µs transient with a largest time step of 2 ns. With 5 µs, 12 of the 40
 samples found no settled window once the settle rule also waited for the tap phase
 (run: ``signoff sim signoff/osc.toml mc --schematic --samples 40`` at commit 75021d4).
 
 The bench prints each sample's worst tap phase error beside its frequency and duty.
-With the design of commit 06f54fb (the mc run of ``signoff run signoff/osc.toml`` at
-that commit) 38 of the 40 samples give a value, with sigma/mean 0.415 over them
-against the row's 0.08. In samples 3 and 35 ngspice stops at the run's last point
-(time step too small at 10 µs, on a supply branch of the reference) in the HSPICE
-compatibility mode that signoff selects. Sample 3's deck runs to the end without that
-mode, and also with it when the run ends at 10.05 µs.
-The ring stops in samples 10 and 31, and clk stops while the ring runs in samples 28
-and 29. The 34 running samples spread from 5.06 to 9.72 MHz (sigma/mean 0.212), with
+With the design of commit 06f54fb the 40 samples give sigma/mean 0.485 against the
+row's 0.08 (``signoff sim signoff/osc.toml mc --schematic --samples 40`` with the
+10.05 µs run). With a run of exactly 10 µs ngspice stopped on its last step (time step
+too small, on a supply branch of the reference) in samples 3 and 35, in the HSPICE
+compatibility mode that signoff selects, and those two gave no value. The ring stops
+in samples 10, 31 and 35, and clk stops while the ring runs in samples 3, 28 and 29.
+The 34 running samples spread from 5.06 to 9.72 MHz (sigma/mean 0.212), with
 worst tap phase errors of 6.5 to 46.2° (sample 25, 5.68 MHz), and the duty lies
 outside 40 to 60% in five of them (68.1% in sample 6). So clk does not run with the
 halves locked in every sample. The replica loop's mirrors set the load limit against
