@@ -775,8 +775,8 @@ samples found no settled window once the settle rule also waited for the tap pha
 
 The bench prints each sample's worst tap phase error beside its frequency and duty.
 With the design of commit 06f54fb the 40 samples give sigma/mean 0.485 against the
-row's 0.08 (``signoff sim signoff/osc.toml mc --schematic --samples 40`` with the
-10.05 µs run). With a run of exactly 10 µs ngspice stopped on its last step (time step
+row's 0.08 (``signoff sim signoff/osc.toml mc --schematic --samples 40`` at commit
+8d77c52, with the 10.05 µs run). With a run of exactly 10 µs ngspice stopped on its last step (time step
 too small, on a supply branch of the reference) in samples 3 and 35, in the HSPICE
 compatibility mode that signoff selects, and those two gave no value. The ring stops
 in samples 10, 31 and 35, and clk stops while the ring runs in samples 3, 28 and 29.
