@@ -5,7 +5,7 @@ usage: python3 seeds_runs.py CANDIDATES.toml POINTS SEEDS [workers]
 As study/stage_lock/seeds.py, whose mismatch header this script uses: POINTS is a list of
 corner:celsius (for example ss:0,fs:120), SEEDS a count run as seeds 1 to SEEDS or a list of
 seeds with commas (4,7), and each run
-is 10 us of benches/mc.spice from the operating point with the kick at 50 ns. One line a seed:
+is the run of benches/mc.spice from the operating point with the kick at 50 ns. One line a seed:
 the ring's frequency, clk's frequency, tap error, duty and supply over the settled window, and
 the least and greatest levels of the gain stage outputs oa3 and ob3 over the same window.
 """

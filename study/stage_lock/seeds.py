@@ -6,7 +6,7 @@ CANDIDATES.toml is as in probe.py; POINTS is a comma-separated list of corner:ce
 (for example tt:27,ss:0) and SEEDS a count, run as seeds 1 to SEEDS. Each run takes the
 kit's continuous models at the corner with the mismatch switch on and the process switch
 off (MC_MM_SWITCH=1, MC_PR_SWITCH=0, as signoff's mc header does at tt), ngspice's seed set
-to the seed, and the body of benches/mc.spice: 10 us from the operating point with the
+to the seed, and the body of benches/mc.spice: its run from the operating point with the
 kick at 50 ns. The global threshold draws of benches/mc.py are left out, so the spread is
 the mismatch's alone. One line a seed: the ring's frequency, clk's frequency, worst tap
 phase error, duty and supply over the bench's settled window.
