@@ -114,3 +114,12 @@ def test_start_time_of_a_ring_that_never_starts_fails():
 def test_garbled_option_fails(word):
     with pytest.raises(SystemExit, match="unknown or empty option"):
         load().options([word])
+
+
+def test_consumer_lines_sum_the_shares_present():
+    oscillator = load()
+    output = [name for name, _ in oscillator.CONSUMERS].index("output inverter")
+    figures = {"consumer0_na": 300.0, f"consumer{output}_na": 200.0, "iref_na": 150.0, "idd_ua": 0.65}
+    lines = oscillator.consumer_lines(figures).splitlines()
+    assert [line.split()[0] for line in lines] == ["ring", "output", "iref", "sum,"]
+    assert lines[-1].split()[-4:] == ["650.00", "nA", "650.00", "nA"]

@@ -13,7 +13,6 @@ Arguments and printout are those of study/margins/oscillator.py, with two more k
 Each line also gives the least and the greatest level of oa3 and ob3 over the bench's window.
 """
 
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -27,7 +26,7 @@ sys.path.insert(0, str(ROOT / "study/margins"))
 import oscillator  # noqa: E402
 from probe import candidates, points  # noqa: E402
 
-from goolip import measure, netlist  # noqa: E402
+from goolip import measure  # noqa: E402
 
 LEVELS = ("v(xdut.oa3)", "v(xdut.ob3)")
 SHOWN = oscillator.SHOWN + ("oa3_low_v", "ob3_low_v", "oa3_high_v", "ob3_high_v")
@@ -99,15 +98,6 @@ def levels(time, wave, start, stop, frequency):
 
 
 # RUNS
-def prune(sizes):
-    """Only the consumers that own a vdd device of this osc cell, so that every one has its source."""
-    text = netlist.osc(sizes, "study/buffer_margins/oscillator_runs.py", source="a candidate")
-    names = [line.split()[0] for line in text.splitlines()
-             if line.startswith("X") and "vdd" in line.split()[1:5]]
-    oscillator.CONSUMERS = tuple(consumer for consumer in oscillator.CONSUMERS
-                                 if any(re.match(consumer[1], name) for name in names))
-
-
 def main(argv):
     if len(argv) < 3:
         raise SystemExit(__doc__.split("\n\n")[1])
@@ -116,7 +106,6 @@ def main(argv):
     shifts = [(item.split(":")[0], float(item.split(":")[1])) for text in listed for item in text.split(",")]
     chosen = oscillator.options(words)
     table = candidates(argv[1])
-    prune(next(iter(table.values()))[0])
     tag = "_".join(f"{key}{value:g}" for key, value in chosen.items()
                    if key != "workers" and value is not None) or "bench"
     jobs = []
@@ -134,10 +123,7 @@ def main(argv):
             print(f"{name:20s} {corner}{celsius:<4d}kick{kick:+d}{moved} {shown} {figures.get('error', '')}",
                   flush=True)
             if chosen["consumers"] and "error" not in figures:
-                for index, (consumer, _) in enumerate(oscillator.CONSUMERS):
-                    print(f"    {consumer:40s} {figures[f'consumer{index}_na']:8.2f} nA")
-                print(f"    {'iref':40s} {figures['iref_na']:8.2f} nA")
-
+                print(oscillator.consumer_lines(figures), flush=True)
 
 if __name__ == "__main__":
     main(sys.argv)

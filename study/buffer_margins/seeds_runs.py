@@ -7,15 +7,14 @@ corner:celsius (for example ss:0,fs:120), SEEDS a count run as seeds 1 to SEEDS 
 seeds with commas (4,7), and each run
 is the run of benches/mc.spice from the operating point with the kick at 50 ns. One line a seed:
 the ring's frequency, clk's frequency, tap error, duty and supply over the settled window, and
-the least and greatest levels of the gain stage outputs oa3 and ob3 over the same window.
+the worst levels of the gain stage outputs oa3 and ob3 over the same window's periods
+(oscillator_runs.levels).
 """
 
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-
-import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
@@ -25,9 +24,9 @@ from probe import CELLS, candidates, ngspice  # noqa: E402
 from seeds import BENCH, KICK_END, header  # noqa: E402
 
 from goolip import measure, netlist  # noqa: E402
+from oscillator_runs import LEVELS, levels  # noqa: E402
 
 BUILD = ROOT / "build/study/buffer_margins/seeds"
-LEVELS = ("v(xdut.oa3)", "v(xdut.ob3)")
 WRITE = "wrdata tran.txt"
 
 
@@ -53,25 +52,6 @@ def one(job):
     figures.update(levels(time, wave, start, stop, window.freq))
     return name, corner, celsius, seed, figures
 
-
-
-def levels(time, wave, start, stop, frequency):
-    """Worst levels of oa3 and ob3 over the window's ring periods.
-
-    low_v is the highest of the lowest levels reached in each period, high_v the lowest of the
-    highest; with a stopped ring they are read over the whole span.
-    """
-    period = 1 / frequency if frequency else stop - start
-    edges = np.arange(start, stop - 0.5 * period, period)
-    found = {}
-    for probe, key in zip(LEVELS, ("oa3", "ob3")):
-        lows, highs = [], []
-        for edge in edges:
-            inside = (time >= edge) & (time <= edge + period)
-            lows.append(float(wave[probe][inside].min()))
-            highs.append(float(wave[probe][inside].max()))
-        found[f"{key}_low_v"], found[f"{key}_high_v"] = max(lows), min(highs)
-    return found
 
 
 def main(argv):

@@ -190,6 +190,17 @@ def one(job):
     return name, corner, celsius, kick, figures
 
 
+def consumer_lines(figures):
+    """Each consumer's share, the reference current and their sum against the bench's supply."""
+    shares = {index: figures[f"consumer{index}_na"] for index in range(len(CONSUMERS))
+              if f"consumer{index}_na" in figures}
+    lines = [f"    {CONSUMERS[index][0]:40s} {share:8.2f} nA" for index, share in shares.items()]
+    lines.append(f"    {'iref':40s} {figures['iref_na']:8.2f} nA")
+    total = sum(shares.values()) + figures["iref_na"]
+    lines.append(f"    {'sum, against the bench':40s} {total:8.2f} nA  {1e3 * figures['idd_ua']:8.2f} nA")
+    return "\n".join(lines)
+
+
 SHOWN = ("freq_mhz", "phase_error_deg", "duty_pct", "idd_ua", "lock_us", "clk_high_v", "clk_low_v",
          "iref_headroom_v", "vbp_min_kt", "vbp_5pct_us", "vbp_1pct_us", "start_us")
 
@@ -210,14 +221,7 @@ def main(argv):
             print(f"{name:20s} {corner}{celsius:<4d}kick{kick:+d} {shown} {figures.get('error', '')}",
                   flush=True)
             if chosen["consumers"] and "error" not in figures:
-                shares = {index: figures[f"consumer{index}_na"] for index in range(len(CONSUMERS))
-                          if f"consumer{index}_na" in figures}
-                for index, share in shares.items():
-                    print(f"    {CONSUMERS[index][0]:40s} {share:8.2f} nA")
-                print(f"    {'iref':40s} {figures['iref_na']:8.2f} nA")
-                total = sum(shares.values()) + figures["iref_na"]
-                print(f"    {'sum, against the bench':40s} {total:8.2f} nA  {1e3 * figures['idd_ua']:8.2f} nA")
-
+                print(consumer_lines(figures), flush=True)
 
 if __name__ == "__main__":
     main(sys.argv)
