@@ -734,3 +734,24 @@ ripples by 0.15 to 0.32 mV; three starting guesses gave one operating point; eve
 replica device stays saturated and MPR carries 95 to 100% of MSR's and MRP's current;
 ±50 mV supply steps do not disturb the loop; the mismatch sensitivity of r to the
 replica and loop devices came to 2.8% root sum.
+
+Conditions of the figures
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 34 8 22 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - Notes omitted conditions that rows need
+     - Bare taps fail supply and duty; a supply 10 mV low fails duty; a
+       constant 150 nA moves tempco near the row at ff
+     - minor
+     - Conditions written down
+     - ``doc/osc.rst``

@@ -34,7 +34,9 @@ Ports
      - description
    * - vdd
      - supply
-     - 0.9 V
+     - 0.9 V. The rows hold at 0.9 V. With the supply a little low clk fails first at
+       0 °C: at fs the duty leaves 40 to 60% at 0.89 V and clk stops from 0.875 V, and
+       at ss clk stops at 0.855 V (Supply and tap load, below).
    * - vss
      - ground
      - substrate and sources
@@ -45,7 +47,12 @@ Ports
    * - tap0 to tap5
      - output
      - ring taps in phase order, 60 degrees apart (tap0 to tap2 are the positive
-       outputs of stages 1 to 3, tap3 to tap5 the negative ones)
+       outputs of stages 1 to 3, tap3 to tap5 the negative ones). Every figure holds
+       with each tap pair driving two interpolator-slice input pairs (nfet_01v8_lvt
+       0.42/0.5 on 12/4 tails from vbn), as in the benches. With bare taps the ring
+       runs faster, the supply row fails at ff and 27 °C, and the duty at fs and
+       0 °C reaches the row's edge and fails at a 1 ns step (Supply and tap load,
+       below).
    * - clk
      - output
      - buffered rail-to-rail clock, for a load of at most 40 fF to vss (osc cell only)
@@ -54,6 +61,110 @@ Ports
      - mirror gate voltage for the interpolator's unit current cells
 
 The ring core (cell ``ring``) has every pin but clk.
+
+Supply and tap load
+-------------------
+
+The tran bench (below) runs at 0.9 V with the slice load on every tap pair. The
+rows depend on both. Each figure is the tran bench's over its settled window after
+the kick.
+
+.. list-table:: The oscillator on the tran bench with a low supply or bare taps
+   :header-rows: 1
+
+   * - taps
+     - vdd (V)
+     - corner and temperature
+     - figure
+     - row
+     - run
+   * - slice load
+     - 0.9
+     - ff, 27 °C
+     - supply 1.126 µA
+     - at most 1.2 µA: met
+     - A
+   * - bare
+     - 0.9
+     - ff, 27 °C
+     - supply 1.210 µA, 7.572 MHz
+     - at most 1.2 µA: fails
+     - B
+   * - bare
+     - 0.9
+     - tt, 27 °C
+     - 7.310 MHz, against 6.060 MHz with the slice load
+     -
+     - B, A
+   * - slice load
+     - 0.9
+     - fs, 0 °C
+     - duty 54.73% (2 ns step), 55.01% (1 ns step, reltol 1e-4)
+     - 40 to 60%: met
+     - A, C
+   * - bare
+     - 0.9
+     - fs, 0 °C
+     - duty 59.43% (2 ns step), 60.14% (1 ns step, reltol 1e-4)
+     - 40 to 60%: fails at the finer step
+     - B, C
+   * - slice load
+     - 0.89
+     - fs, 0 °C
+     - duty 60.75%
+     - 40 to 60%: fails
+     - D
+   * - slice load
+     - 0.885
+     - fs, 0 °C
+     - duty 69.90%
+     - 40 to 60%: fails
+     - D
+   * - slice load
+     - 0.875, 0.865 and 0.855
+     - fs, 0 °C
+     - clk stays low; the ring runs and locks
+     - fails
+     - D
+   * - slice load
+     - 0.865
+     - ss, 0 °C
+     - duty 44.92%
+     - 40 to 60%: met
+     - D
+   * - slice load
+     - 0.855
+     - ss, 0 °C
+     - clk stays low
+     - fails
+     - D
+   * - slice load
+     - 0.89 and 0.875
+     - the other 14 of the bench's 15 points
+     - duty 45.70 to 52.66%, supply at most 1.118 µA at 27 °C
+     - met
+     - E
+
+Runs: A is ``signoff run signoff/osc.toml`` at commit 06f54fb, whose design is that
+of commit 4556cba. B is ``signoff sim signoff/osc.toml tran --schematic`` on a copy
+of commit 4556cba whose ``benches/tran.spice`` has its three slice_load instances
+taken out. C is ``signoff sim signoff/osc.toml tran --schematic --corner fs --at
+temp=0`` on copies of commit 4556cba, with and without the slice load, whose tran
+bench takes a largest step of 1 ns under ``.options reltol=1e-4``. D is ``signoff sim
+signoff/osc.toml tran --schematic --corner fs,ss --at
+vdd=0.9,0.89,0.885,0.875,0.865,0.855 --at temp=0`` and E is ``signoff sim
+signoff/osc.toml tran --schematic --at vdd=0.89,0.875``, both at commit 4556cba.
+
+Bare taps load the ring less, so it runs about 20% faster, and the supply follows
+the frequency. The bare-tap duty at fs and 0 °C sits on the row's edge, and
+the solver's step decides which side. A low supply fails the buffer's stage 3 gain
+stages, the weakness of ``goolip:case:buffer_margin``: at fs, 0 °C and 0.875 V their
+tails sit at 7 to 12 mV (10 to 19 mV at 0.9 V), oa3 and ob3 swing only from 0.45 to
+0.82 V, sa3 rises to no more than 0.42 V and pb3 stays above 0.55 V, so the
+C-element never sees both paths agree (run D's decks at 0.875 and 0.9 V with the
+buffer's nodes written, read over 26 to 32 µs). The statement of work gives the
+supply as 0.9 V without a range and has the taps feed the interpolator, so the rows
+hold as it states them; a supply tolerance or bare taps would cost them.
 
 Ring core
 ---------
@@ -503,23 +614,82 @@ set to 10⁶ when the ring stops at 27 °C.
      - 5.879
      - 442.4
 
-The row allows 600 ppm/°C and is met at tt, ss and ff. The stretch row's
-250 ppm/°C is missed at all three. The frequency rises about 7% from 0 to 60 or
-80 °C and falls 2 to 5% from there to 120 °C, because the branch's share falls
-steeply when cold and is nearly gone when hot (``doc/studies/stage_lock.rst``). With
-the 2.5 µm tails of commit 75021d4 the bench gave 542.0, 664.3 and 514.6 ppm/°C, and
-wider tails fit the branch's rise better at ss (``doc/studies/margins.rst``, Tails,
-frequency and supply). With 2.6 µm tails the bench gave 553.9, 551.5 and 470.2 ppm/°C
-but the settled reading below reached 601.5 at ss, so the design takes 2.65 µm. The window opens 1.5 to 3 µs after the start, while vbp still
-settles through the replica loop. Read at the end of a 24 µs run at a 2 ns step the
-figures are 558.9, 552.3 and 460.3 ppm/°C (``python3 settling.py candidates/chosen.toml chosen box`` in
-``study/stage_lock`` at commit 06f54fb),
-and the solver's time step alone moves the tt figure by about 100 ppm/°C
-(``doc/studies/stage_lock.rst``, Settling of the tempco bench). Before commit 75021d4
-the halves did not lock and the bench gave 830.0, 463.3 and 666.8 ppm/°C (commit
-5ee77ae), with steps where the lock state changed. These are schematic figures. The
-extracted run comes with the layout in part 3, where the tap wiring adds capacitance
-and will lower every frequency.
+The row allows 600 ppm/°C and is met at tt, ss and ff. These are figures of the ring
+core with copies of the buffer's inputs on its taps, fed by the bench's pfet mirror,
+whose current moves with temperature and with the iref pin's voltage, and read within
+8 µs of the start. The oscillator itself, with its buffer, the slice load and 40 fF on
+clk, fed a constant 150 nA from a 1 µs
+supply ramp, comes close to the row at ff:
+
+.. list-table:: The oscillator on a constant 150 nA, f in MHz over the first settled 10 periods after 36 µs
+   :header-rows: 1
+
+   * - corner
+     - 0 °C
+     - 20 °C
+     - 27 °C
+     - 40 °C
+     - 60 °C
+     - 80 °C
+     - 100 °C
+     - 120 °C
+     - tc_ppm
+   * - tt
+     - 5.968
+     - 6.064
+     - 6.102
+     - 6.154
+     - 6.149
+     - 6.072
+     - 5.945
+     - 5.775
+     - 518.2
+   * - ss
+     - 5.976
+     - 6.052
+     - 6.066
+     - 6.098
+     - 6.119
+     - 6.068
+     - 5.949
+     - 5.802
+     - 436.2
+   * - ff
+     - 6.013
+     - 6.170
+     - 6.198
+     - 6.235
+     - 6.191
+     - 6.071
+     - 5.935
+     - 5.795
+     - 592.1
+
+Run: ``signoff sim signoff/osc.toml tran --schematic --corner tt,ss,ff --at
+temp=0,20,27,40,60,80,100,120`` on a copy of commit 4556cba whose tran bench feeds
+iref from a 150 nA current source through a 0 V sense source in place of the mirror
+and runs to 51 µs, with the post script reading that source; each run folder read with
+``python3 -m goolip.measure tran 3.6e-5`` and the figures put through
+``goolip.measure.box_coefficient``. Read over the first settled window after the kick
+at 25 µs the ff figure is 570.4 ppm/°C, and over the first settled window after 44 µs
+593.6.
+
+The stretch row's 250 ppm/°C is missed at all three. The frequency rises about 7% from
+0 to 60 or 80 °C and falls 2 to 5% from there to 120 °C, because the branch's share
+falls steeply when cold and is nearly gone when hot (``doc/studies/stage_lock.rst``).
+With the 2.5 µm tails of commit 75021d4 the bench gave 542.0, 664.3 and 514.6 ppm/°C,
+and wider tails fit the branch's rise better at ss (``doc/studies/margins.rst``,
+Tails, frequency and supply). With 2.6 µm tails the bench gave 553.9, 551.5 and 470.2
+ppm/°C but the settled reading below reached 601.5 at ss, so the design takes 2.65 µm.
+The window opens 1.5 to 3 µs after the start, while vbp still settles through the
+replica loop. Read at the end of a 24 µs run at a 2 ns step the figures are 558.9,
+552.3 and 460.3 ppm/°C (``python3 settling.py candidates/chosen.toml chosen box`` in
+``study/stage_lock`` at commit 06f54fb), and the solver's time step alone moves the tt
+figure by about 100 ppm/°C (``doc/studies/stage_lock.rst``, Settling of the tempco
+bench). Before commit 75021d4 the halves did not lock and the bench gave 830.0, 463.3
+and 666.8 ppm/°C (commit 5ee77ae), with steps where the lock state changed. These are
+schematic figures. The extracted run comes with the layout in part 3, where the tap
+wiring adds capacitance and will lower every frequency.
 
 On the first bench, the frequency change for a 10 mV rise of one flavour's threshold
 magnitude at tt and 27 °C was −1.5% for nfet_01v8_lvt, +0.3% for nfet_01v8 and −0.6%
