@@ -750,8 +750,8 @@ Conditions of the figures
      - Covered by
    * - 45
      - Notes omitted conditions that rows need
-     - Bare taps fail supply and duty; a supply 10 mV low fails duty; a
-       constant 150 nA moves tempco near the row at ff
+     - Bare taps fail supply, and duty at a 1 ns step; a supply 10 mV low
+       fails duty; a constant 150 nA moves tempco near the row at ff
      - minor
      - Conditions written down
      - ``doc/osc.rst``

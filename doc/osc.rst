@@ -34,9 +34,8 @@ Ports
      - description
    * - vdd
      - supply
-     - 0.9 V. The rows hold at 0.9 V. With the supply a little low clk fails first at
-       0 °C: at fs the duty leaves 40 to 60% at 0.89 V and clk stops from 0.875 V, and
-       at ss clk stops at 0.855 V (Supply and tap load, below).
+     - 0.9 V. The rows hold at 0.9 V. With the supply slightly low clk fails at fs
+       and ss at 0 °C (Supply and tap load, below).
    * - vss
      - ground
      - substrate and sources
@@ -50,9 +49,7 @@ Ports
        outputs of stages 1 to 3, tap3 to tap5 the negative ones). Every figure holds
        with each tap pair driving two interpolator-slice input pairs (nfet_01v8_lvt
        0.42/0.5 on 12/4 tails from vbn), as in the benches. With bare taps the ring
-       runs faster, the supply row fails at ff and 27 °C, and the duty at fs and
-       0 °C reaches the row's edge and fails at a 1 ns step (Supply and tap load,
-       below).
+       runs faster and the supply and duty rows fail (Supply and tap load, below).
    * - clk
      - output
      - buffered rail-to-rail clock, for a load of at most 40 fF to vss (osc cell only)
@@ -65,9 +62,8 @@ The ring core (cell ``ring``) has every pin but clk.
 Supply and tap load
 -------------------
 
-The tran bench (below) runs at 0.9 V with the slice load on every tap pair. The
-rows depend on both. Each figure is the tran bench's over its settled window after
-the kick.
+The rows depend on the tran bench's 0.9 V supply and its slice load on every tap
+pair. Each figure below is the tran bench's over its settled window after the kick.
 
 .. list-table:: The oscillator on the tran bench with a low supply or bare taps
    :header-rows: 1
@@ -156,8 +152,7 @@ vdd=0.9,0.89,0.885,0.875,0.865,0.855 --at temp=0`` and E is ``signoff sim
 signoff/osc.toml tran --schematic --at vdd=0.89,0.875``, both at commit 4556cba.
 
 Bare taps load the ring less, so it runs about 20% faster, and the supply follows
-the frequency. The bare-tap duty at fs and 0 °C sits on the row's edge, and
-the solver's step decides which side. A low supply fails the buffer's stage 3 gain
+the frequency. A low supply fails the buffer's stage 3 gain
 stages, the weakness of ``goolip:case:buffer_margin``: at fs, 0 °C and 0.875 V their
 tails sit at 7 to 12 mV (10 to 19 mV at 0.9 V), oa3 and ob3 swing only from 0.45 to
 0.82 V, sa3 rises to no more than 0.42 V and pb3 stays above 0.55 V, so the
@@ -618,8 +613,7 @@ The row allows 600 ppm/°C and is met at tt, ss and ff. These are figures of the
 core with copies of the buffer's inputs on its taps, fed by the bench's pfet mirror,
 whose current moves with temperature and with the iref pin's voltage, and read within
 8 µs of the start. The oscillator itself, with its buffer, the slice load and 40 fF on
-clk, fed a constant 150 nA from a 1 µs
-supply ramp, comes close to the row at ff:
+clk, fed a constant 150 nA from a 1 µs supply ramp, comes close to the row at ff:
 
 .. list-table:: The oscillator on a constant 150 nA, f in MHz over the first settled 10 periods after 36 µs
    :header-rows: 1
@@ -668,9 +662,9 @@ supply ramp, comes close to the row at ff:
 Run: ``signoff sim signoff/osc.toml tran --schematic --corner tt,ss,ff --at
 temp=0,20,27,40,60,80,100,120`` on a copy of commit 4556cba whose tran bench feeds
 iref from a 150 nA current source through a 0 V sense source in place of the mirror
-and runs to 51 µs, with the post script reading that source; each run folder read with
-``python3 -m goolip.measure tran 3.6e-5`` and the figures put through
-``goolip.measure.box_coefficient``. Read over the first settled window after the kick
+and runs to 51 µs, with the post script reading the supply through that source; each
+run folder read with ``python3 -m goolip.measure tran 3.6e-5`` and the figures put
+through ``goolip.measure.box_coefficient``. Read over the first settled window after the kick
 at 25 µs the ff figure is 570.4 ppm/°C, and over the first settled window after 44 µs
 593.6.
 
